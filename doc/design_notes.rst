@@ -1,0 +1,57 @@
+Design notes
+============
+
+Design failures met while building the first whole circuit, each with its cause and fix. Figures
+are from the schematic at the typical corner unless a note says otherwise.
+
+Static current in reset
+-----------------------
+
+The first core tied the NMOS and PMOS drains of each half to one node, and that node was reset to
+vcm. In reset the gates hold their bias while the sources sit on the rails, so each half conducted
+about 7 uA from vdd to vss, and the difference of the NMOS and PMOS currents flowed into vcm. The
+supply current reached 99 uA and vcm fell to 0.50 V. The drains were split, each device reaches
+the output through its own amplify switch, and in reset each drain is clamped to its own source
+rail. Nothing conducts in reset now, and the measured supply current is 72.5 uA (``power`` bench).
+
+Incomplete reset of the PMOS bias plates
+----------------------------------------
+
+The PMOS gate plates were reset to vbp (about 0.86 V) through a transmission gate of
+minimum-width regular devices. At mid-supply neither device is well on, and the time constant on
+the 0.85 pF gate node was longer than the reset phase. About 7% of the previous cycle's gate
+excursion remained, so a -35 mV sample after a +35 mV one came out 4.5 mV low at the output. The
+switch now uses nfet_01v8_lvt with a matching pfet, and two samples of one input agree within
+0.3 mV at the output whatever came before.
+
+Trim bank capacitors not multiplied
+-----------------------------------
+
+The trim bank was written with the MIM model's ``mult`` parameter, which the kit's ngspice model
+does not apply to the capacitance, so every bit was a single 2.6 fF unit and the 32 codes moved the
+gain by 2.7% in all. The bank now multiplies with the instance's ``m``.
+
+Amplify window inverted
+-----------------------
+
+The amplify driver chain had one inversion too many, so the core amplified through reset and
+stopped at the start of the window. The chain was corrected and its polarity is read on the
+waveforms of the ``function`` bench.
+
+Late phases
+-----------
+
+The delay stages (long-channel inverters) are about 0.2 ns each at typical, twice the first
+estimate, so reset ended 0.7 ns and the amplify edge 1.9 ns after the falling clock edge. The
+chains were shortened: reset now ends about 0.35 ns after the edge, tracking 0.3 ns later and the
+amplify edge at about 1.2 ns.
+
+Simulator time step
+-------------------
+
+ngspice takes the transient step given to ``tran`` as its largest step. With 20 ps a 50 ns cycle
+of the whole circuit took 12 s. With 0.1 ns the gain moved by 0.15% and a cycle takes about 5 s,
+with 0.25 ns it moved by 0.3% and with 0.5 ns by 2.7%. All whole-circuit benches use 0.1 ns.
+A first transient also stopped at 4 ns with "timestep too small" on a node held only through
+off switches and capacitors, and ``rshunt=1e12`` (a 1 Tohm path to ground on every node) cured
+it without changing any figure by more than 20 uV.

@@ -1,0 +1,32 @@
+.subckt bias iref pd vbn vbp vcm ibias vdd vss
+
+* power-down
+xpdin pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdip pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass iref pd_b vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffi ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vbn, a copy of the core nmos at iref
+xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=34.2 l=0.5 ad=9.92 as=9.92 pd=69 ps=69
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+
+* vbp, a copy of the core pmos at 0.7 iref
+xn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.1 as=6.1 pd=42.6 ps=42.6
+xp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+
+* detector bias, 0.4 iref into a copy of the starved pmos
+xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xp1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
+
+* vcm at vdd/2 from two equal pmos diodes, about 3 uA to hold it against the
+* common-mode charge that the outputs return in every reset
+xvs1 vt pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvd1 vcm vcm vt vt sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xvd2 vb vb vcm vcm sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xvs2 vb pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+.ends bias

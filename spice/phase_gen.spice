@@ -1,0 +1,104 @@
+.subckt phase_gen_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends phase_gen_inv
+
+.subckt phase_gen_nor2 a b y vdd vss wn=0.42 wp=1.68
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends phase_gen_nor2
+
+.subckt phase_gen_nor3 a b c y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+.ends phase_gen_nor3
+
+* delay stage, long channel for about 0.1 ns a stage
+.subckt phase_gen_dly a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends phase_gen_dly
+
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b amp amp_b hld hld_b cmp_clk cal_neg_b vdd vss
+
+* clock held high in power-down
+xck0 clk pd ckb vdd vss phase_gen_nor2
+xck1 ckb ck vdd vss phase_gen_inv
+
+* reset, about 0.3 ns after each clock edge
+xr1 ck r1 vdd vss phase_gen_inv wn=0.84 wp=1.68
+xr4 r1 rst vdd vss phase_gen_inv wn=2 wp=4
+xr5 rst rst_b vdd vss phase_gen_inv wn=2 wp=4
+
+* track ends 0.3 ns after reset
+xt1 rst t1 vdd vss phase_gen_dly
+xt2 t1 t2 vdd vss phase_gen_dly
+xt5 rst t2 trk_b vdd vss phase_gen_nor2
+xt6 trk_b trk vdd vss phase_gen_inv
+
+* input select
+xs1 cal_en cal_en_b vdd vss phase_gen_inv
+xs2 cal_neg cal_neg_b vdd vss phase_gen_inv
+xs3 trk_b cal_en ti vdd vss phase_gen_nor2 wn=0.84 wp=3.36
+xs4 ti ti_b vdd vss phase_gen_inv wn=0.84 wp=1.68
+xs5 trk_b cal_en_b cal_neg tc vdd vss phase_gen_nor3
+xs6 tc tc_b vdd vss phase_gen_inv
+xs7 trk_b cal_en_b cal_neg_b tx vdd vss phase_gen_nor3
+xs8 tx tx_b vdd vss phase_gen_inv
+
+* amplify edge 1 ns after the falling clock, cleared by the next rising one
+xa1 ck a1 vdd vss phase_gen_dly
+xa2 a1 a2 vdd vss phase_gen_dly
+xa3 a2 a3 vdd vss phase_gen_dly
+xa4 a3 a4 vdd vss phase_gen_dly
+xa9 ck a4 sh0 vdd vss phase_gen_nor2
+xa10 sh0 sh_b vdd vss phase_gen_inv wn=2 wp=4
+xa11 sh_b sh vdd vss phase_gen_inv wn=2 wp=4
+
+* output reset starts 2 ns after the rising clock
+xo1 a4 o1 vdd vss phase_gen_dly
+xo2 o1 o2 vdd vss phase_gen_dly
+xo3 o2 o3 vdd vss phase_gen_dly
+xo4 o3 o4 vdd vss phase_gen_dly
+xo5 o4 o5 vdd vss phase_gen_dly
+xo6 o5 o6 vdd vss phase_gen_dly
+xo7 o6 o7 vdd vss phase_gen_dly
+xo9 rst_b o7 orst vdd vss phase_gen_nor2 wn=0.84 wp=3.36
+xo10 orst orst_b vdd vss phase_gen_inv wn=0.84 wp=1.68
+
+* start and stop latches, equal paths from the two detectors
+xl1 sh_b start_b sst vdd vss phase_gen_nor2
+xl2 sst qs qsb vdd vss phase_gen_nor2
+xl3 sh_b qsb qs vdd vss phase_gen_nor2
+xl4 sh_b stop_b sstp vdd vss phase_gen_nor2
+xl5 sstp qt qtb vdd vss phase_gen_nor2
+xl6 sh_b qtb qt vdd vss phase_gen_nor2
+
+* core amplify window
+xw1 qsb qt amp0 vdd vss phase_gen_nor2
+xw2 amp0 amp1 vdd vss phase_gen_inv wn=0.84 wp=1.68
+xw3 amp1 amp vdd vss phase_gen_inv wn=2 wp=4
+xw4 amp amp_b vdd vss phase_gen_inv wn=2 wp=4
+
+* trim only: hold and strobe 2 ns after stop
+xh1 qtb cal_en_b hld vdd vss phase_gen_nor2
+xh2 hld hld_b vdd vss phase_gen_inv
+xc1 qt c1 vdd vss phase_gen_dly
+xc2 c1 c2 vdd vss phase_gen_dly
+xc3 c2 c3 vdd vss phase_gen_dly
+xc4 c3 c4 vdd vss phase_gen_dly
+xc5 c4 c5 vdd vss phase_gen_dly
+xc6 c5 c6 vdd vss phase_gen_dly
+xc7 c6 c7 vdd vss phase_gen_dly
+xc8 c7 c8 vdd vss phase_gen_dly
+xc9 c8 c9 vdd vss phase_gen_dly
+xc10 qtb c9 cal_en_b cmp_clk0 vdd vss phase_gen_nor3
+xc11 cmp_clk0 cmp_clkb vdd vss phase_gen_inv
+xc12 cmp_clkb cmp_clk vdd vss phase_gen_inv
+.ends phase_gen

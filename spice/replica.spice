@@ -1,0 +1,70 @@
+.subckt replica ramp_p ramp_n vbn vbp vcm rst rst_b sh sh_b vdd vss
+
+* sampled-supply step pair
+xtan ta rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtbn tb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtsn ta sh tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsp ta sh_b tb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* step capacitors, 78 fF against 1 pF per gate gives vdd x 0.078
+xcvnp ta gnp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
+xcvpp ta gpp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
+xcvnn tb gnn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
+xcvpn tb gpn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
+
+* gate totals matched to twice the core coupling
+xcsnp pl gnp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
+xcspp pl gpp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
+xcsnn pl gnn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
+xcspn pl gpn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
+
+* common plate floats in amplification, as the core's shorted input plates do
+xpln pl rst vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplp pl rst_b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias plates, the vbp gates on lvt because vbp sits mid-supply
+xbnp gnp rst vbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbnn gnn rst vbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbppn gpp rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbppp gpp rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpnn gpn rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpnp gpn rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pairs, twice the core
+xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+
+* batteries, twice the core
+xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 mult=1
+xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 mult=1
+
+* battery reset
+xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpn spn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnp snp rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnn snn rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drains clamped to their own rails in reset, so no current flows and no charge is remembered
+xcnp dnp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnn dnn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpp dpp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpn dpn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplify switches, on from the amplify edge to the next reset
+xanpn dnp sh ramp_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xanpp dnp sh_b ramp_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xappn dpp sh ramp_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xappp dpp sh_b ramp_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xannn dnn sh ramp_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xannp dnn sh_b ramp_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xapnn dpn sh ramp_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xapnp dpn sh_b ramp_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ramp reset
+xropn ramp_p rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xropp ramp_p rst_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xronn ramp_n rst vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xronp ramp_n rst_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends replica
