@@ -35,6 +35,7 @@ xload_pp s_p gate_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xload_nn s_n gate_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xload_np s_n gate_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
+* the pedestal is a 1e-4 part of the signal level, so the tolerance is tighter than the default
 .options reltol=1e-5
 .tran 10p 200n 0 50p
 

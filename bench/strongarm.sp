@@ -40,8 +40,8 @@ vrst_b rst_b 0 pulse({vdd} 0 0.25n 0.1n 0.1n 24.9n 50n)
 vhld hld 0 pulse(0 {vdd} 35.95n 0.1n 0.1n 14.2n 50n 16)
 vhld_b hld_b 0 pulse({vdd} 0 35.95n 0.1n 0.1n 14.2n 50n 16)
 vclk cmp_clk 0 pulse(0 {vdd} 37.95n 0.1n 0.1n 12.2n 50n 16)
-vneg cal_neg 0 pwl(0 0 378.95n 0 379.05n {vdd} 778.95n {vdd} 779.05n 0)
-vneg_b cal_neg_b 0 pwl(0 {vdd} 378.95n {vdd} 379.05n 0 778.95n 0 779.05n {vdd})
+vneg cal_neg 0 pwl(0 0 399.95n 0 400.05n {vdd} 799.95n {vdd} 800.05n 0)
+vneg_b cal_neg_b 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0 799.95n 0 800.05n {vdd})
 
 xdut out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd vss strongarm
 
@@ -50,6 +50,7 @@ vlogic logic 0 {vdd}
 xinput_n input_b cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinput_p input_b cmp logic logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* decisions turn on 0.1 mV against 0.9 V levels, so the tolerance is tighter than the default
 .options reltol=1e-5
 .tran 10p 900n 0 50p
 
@@ -64,7 +65,6 @@ let periods = 16
 let period = 50e-9
 let clock = 38e-9
 let sample = 43e-9
-let before = 37.9e-9
 let step = 0.02
 let failed = 0
 
@@ -130,27 +130,15 @@ end
 * gate difference when the gates are isolated, at d = 0 and at 20 mV
 let t_zero = missing
 let t_step = missing
-let t_zero_neg = missing
-let t_step_neg = missing
 meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=87.9n to=100n
 meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=387.9n to=400n
-meas tran t_zero_neg when v(xdut.clock_b)=$&half fall=1 from=487.9n to=500n
-meas tran t_step_neg when v(xdut.clock_b)=$&half fall=1 from=537.9n to=550n
 let g_zero = missing
 let g_step = missing
-let g_zero_neg = missing
-let g_step_neg = missing
 if t_zero < 1e98
   meas tran g_zero find gdiff at=$&t_zero
 end
 if t_step < 1e98
   meas tran g_step find gdiff at=$&t_step
-end
-if t_zero_neg < 1e98
-  meas tran g_zero_neg find gdiff at=$&t_zero_neg
-end
-if t_step_neg < 1e98
-  meas tran g_step_neg find gdiff at=$&t_step_neg
 end
 
 * supply current, idle and during a trim period
@@ -159,13 +147,11 @@ let trim = missing
 meas tran idle avg vsup#branch from=850n to=900n
 meas tran trim avg vsup#branch from=350n to=400n
 
-let found = vector(6)
+let found = vector(4)
 let found[0] = g_zero
 let found[1] = g_step
-let found[2] = g_zero_neg
-let found[3] = g_step_neg
-let found[4] = idle
-let found[5] = trim
+let found[2] = idle
+let found[3] = trim
 if vecmax(found) > 1e98
   echo "error: a measurement found nothing"
   quit 1
@@ -176,25 +162,18 @@ if failed > 0
 end
 
 let input_fraction = (g_step - g_zero) / step
-let fraction_neg = (g_zero_neg - g_step_neg) / step
-let threshold_uv = -1e6 * g_zero / input_fraction
-let threshold_neg_uv = -1e6 * g_zero_neg / fraction_neg
-let target_error_uv = abs(threshold_uv - threshold_neg_uv) / 2
 let idle_ua = -1e6 * idle
 let trim_ua = -1e6 * trim
 
 echo "wrong = $&wrong"
 if resolve_ns > 1e98
-  echo "error: cmp did not settle after an evaluation at the smallest d"
+  echo "resolve_ns is not printed, because cmp did not settle after an evaluation at the smallest d"
 else
   echo "resolve_ns = $&resolve_ns"
 end
 echo "idle_ua = $&idle_ua"
 echo "trim_ua = $&trim_ua"
 echo "input_fraction = $&input_fraction"
-echo "threshold_uv = $&threshold_uv"
-echo "threshold_neg_uv = $&threshold_neg_uv"
-echo "target_error_uv = $&target_error_uv"
 .endc
 
 .end

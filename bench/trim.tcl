@@ -35,8 +35,8 @@ proc trim_deck {} {
     global root vdd library period release start max_clocks
     set threshold [expr {$vdd / 2.0}]
     set edge [expr {$period * ($start / $period)}]
-    # The bound lets trim_done rise after the last allowed clock and leaves a
-    # margin for its bridge delays, so a late trim is counted before it fails.
+    # One cycle and 2 ns of bridge delays past the last allowed clock, so that a
+    # trim done at that clock still gets its extra cycle.
     set bound [expr {$edge + ($max_clocks + 1) * $period + 2}]
     return [subst {
 vres res 0 0

@@ -55,3 +55,14 @@ with 0.25 ns it moved by 0.3% and with 0.5 ns by 2.7%. All whole-circuit benches
 A first transient also stopped at 4 ns with "timestep too small" on a node held only through
 off switches and capacitors, and ``rshunt=1e12`` (a 1 Tohm path to ground on every node) cured
 it without changing any figure by more than 20 uV.
+
+Common-mode level sinking at the slow corner
+--------------------------------------------
+
+vcm came from two regular PMOS diodes carrying about 0.1 uA. At ss, 1.7 V and -20 C they hardly
+conduct, and every output reset returned the outputs' common-mode offset to vcm, so vcm fell
+from 0.85 V to 0.78 V over nine cycles and was still falling. Most of that charge came from the
+replica, which kept amplifying from stop to the end of the period and drove its ramps far from
+vcm. The replica now stops with the core's stop latch (phase ``ampr``), and vcm comes from two
+lvt PMOS diodes (5 uA at typical, 1.7 uA at the slow corner). vcm now settles within 30 mV of
+vdd/2 at every corner (``settle`` probe runs, not kept as a bench).

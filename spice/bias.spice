@@ -22,11 +22,11 @@ xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6
 xp1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 
-* vcm at vdd/2 from two equal pmos diodes, about 3 uA to hold it against the
-* common-mode charge that the outputs return in every reset
+* vcm at vdd/2 from two equal lvt pmos diodes, 11 uA at typical and still 3.4 uA
+* at ss and -20 C, to hold it against the common-mode charge of every output reset
 xvs1 vt pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvd1 vcm vcm vt vt sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
-xvd2 vb vb vcm vcm sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xvd1 vcm vcm vt vt sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvd2 vb vb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvs2 vb pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
 .ends bias

@@ -25,7 +25,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_gen_dly
 
-.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b amp amp_b hld hld_b cmp_clk cal_neg_b vdd vss
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b amp amp_b ampr ampr_b hld hld_b cmp_clk cal_neg_b vdd vss
 
 * clock held high in power-down
 xck0 clk pd ckb vdd vss phase_gen_nor2
@@ -85,6 +85,12 @@ xw1 qsb qt amp0 vdd vss phase_gen_nor2
 xw2 amp0 amp1 vdd vss phase_gen_inv wn=0.84 wp=1.68
 xw3 amp1 amp vdd vss phase_gen_inv wn=2 wp=4
 xw4 amp amp_b vdd vss phase_gen_inv wn=2 wp=4
+
+* replica window, from the amplify edge to stop
+xr6 sh_b qt ampr0 vdd vss phase_gen_nor2
+xr7 ampr0 ampr1 vdd vss phase_gen_inv wn=0.84 wp=1.68
+xr8 ampr1 ampr vdd vss phase_gen_inv wn=2 wp=4
+xr9 ampr ampr_b vdd vss phase_gen_inv wn=2 wp=4
 
 * trim only: hold and strobe 2 ns after stop
 xh1 qtb cal_en_b hld vdd vss phase_gen_nor2

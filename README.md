@@ -1,0 +1,59 @@
+# nastrel
+
+nastrel is a hard macro for the pipelined-SAR ADC of a column-parallel image sensor on SKY130
+(sky130A). It is a PVT-stabilized open-loop dynamic residue amplifier with a gain of 3.0, placed
+between two SAR stages in every column. The residue is sampled on capacitors, amplified by a
+capacitively degenerated (CDL) core in weak inversion and held on the next stage's 200 fF
+capacitor DAC. Amplification ends when a replica of the core, amplifying a step taken from the
+sampled supply, reaches a threshold that is also a fraction of the sampled supply. Both follow the
+same CDL law, so the gain at stop is a capacitor ratio, and one production trim of the replica's
+load sets it to 3.0.
+
+```
+            clk   pd                 trim_start trim_ovr trim_in[4:0]
+             |     |                        |       |       |
+         +---v-----v----+             +-----v-------v-------v------+
+         |  phase_gen   |<---stop-----|  trim FSM (SystemVerilog)  |--> trim_code[4:0], trim_done
+         +--+---+---+---+             +--^-----------+------+------+
+            |   |   |  phases            | cmp       |code  |cal_en, cal_neg
+ in_p/n  +--v---v-+ |  +-----------+  +--+--------+  |      |
+ cal_p/n>| sampler|-+->| cdl_core  |->| strongarm |<-+------+---- tgt_p/n (3 Vcal)
+         +--------+ |  +-----+-----+  +-----------+  |
+                    |        +--> out_p/n (200 fF CDAC per side)
+ iref -->+------+   |  +-----------+  +-----------+  |
+         | bias |---+->| replica   |->|   v2t     |<-+ code[4:0], half
+         +------+ vbn  +-----------+  +-----+-----+
+                  vbp   v_s step            +--> stop
+```
+
+## Contents
+
+| path | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block (sampler, cdl_core, replica, v2t, strongarm, phase_gen, bias) and the top netlist nastrel.spice with estimated wire loads |
+| rtl/ | the trim FSM (trim_fsm.sv), its d_cosim wrapper (trim_cosim.sv) and its build (build.mk) |
+| bench/ | ngspice decks and Tcl command benches, one a figure of the specification, on the whole-circuit harness (harness.spice, controls.spice) |
+| tcl/measure.tcl | measurement code of the benches: figures, trim search, held gain, THD, peak error |
+| tests/ | tcltest tests of the measurement code, the FSM's Icarus bench and the d_cosim smoke test, with planted faults in tests/faults |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | design review, design notes |
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | builds the FSM's cosimulation library and runs the whole circuit at typical, printing its gain and held outputs |
+| `make test` | runs every test; the last line is `N passed, N failed` |
+| `make trim` | runs the production trim at typical and prints the code and the clocks it took |
+| `make signoff` | runs `signoff run signoff/nastrel.toml` |
+
+The project needs ngspice 45 (with d_cosim), Verilator, Icarus Verilog, tclsh 8.6 with tcltest,
+the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in signoff/pending.
+
+## Results
+
+Figures of the schematic (no layout is drawn yet), from `signoff run signoff/nastrel.toml` unless
+the row says otherwise. The specification's limits are in signoff/nastrel.limits.toml.
+
