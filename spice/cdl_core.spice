@@ -25,8 +25,8 @@ xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6
 xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * cross-coupled degeneration and battery
-xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 mult=1
-xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 mult=1
+xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 mult=1
+xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 mult=1
 
 * battery reset
 xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -37,8 +37,8 @@ xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.
 xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * batteries, twice the core
-xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 mult=1
-xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55 mult=1
+xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82 mult=1
+xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82 mult=1
 
 * battery reset
 xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

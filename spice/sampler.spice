@@ -7,37 +7,39 @@
 * leak about 7 uS per 150 um2 to ground in ngspice.
 
 * residue path
-xin_pn in_p ti s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 13 time constants in track at ss with the 1 kohm source, minimum l
-xin_pp in_p ti_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ flattens ron at tt and ff, wider only adds load at ss
-xin_nn in_n ti s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xin_pn
-xin_np in_n ti_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xin_pp
+xresidue_pn in_p ti s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12.9 time constants of the 1 kohm source and switch in track at ss, minimum l
+xresidue_pp in_p ti_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ flattens ron at tt and ff, wider only adds load at ss
+xresidue_nn in_n ti s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xresidue_pn
+xresidue_np in_n ti_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xresidue_pp
 
 * calibration path, straight
-xcal_pn cal_p tc s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path, so trim and use see one pedestal
-xcal_pp cal_p tc_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
-xcal_nn cal_n tc s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
-xcal_np cal_n tc_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
+xstraight_pn cal_p tc s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path, so trim and use see one pedestal
+xstraight_pp cal_p tc_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
+xstraight_nn cal_n tc s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
+xstraight_np cal_n tc_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
 
 * calibration path, crossed
-xcross_pn cal_n tx s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
-xcross_pp cal_n tx_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
-xcross_nn cal_p tx s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
-xcross_np cal_p tx_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
+xcrossed_pn cal_n tx s_p s_p sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
+xcrossed_pp cal_n tx_b s_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
+xcrossed_nn cal_p tx s_n s_n sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the residue path
+xcrossed_np cal_p tx_b s_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the residue path
 
 * dummies on s_p
-xdin_pn s_p ti_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width takes the half of the channel charge that leaves on s_p
-xdin_pp s_p ti s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
-xdcal_pn s_p tc_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
-xdcal_pp s_p tc s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
-xdcross_pn s_p tx_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
-xdcross_pp s_p tx s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+* The opening gate sends more than half of its channel charge to the 1 pF side, so the half-width
+* dummies leave a common-mode step of about -8 mV at tt.
+xresidue_dummy_pn s_p ti_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width, as in Design of High-Linearity PVT-Robust Dynamic Amplifier, section 3.3.1
+xresidue_dummy_pp s_p ti s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+xstraight_dummy_pn s_p tc_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
+xstraight_dummy_pp s_p tc s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+xcrossed_dummy_pn s_p tx_b s_p s_p sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
+xcrossed_dummy_pp s_p tx s_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
 
 * dummies on s_n
-xdin_nn s_n ti_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
-xdin_np s_n ti s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
-xdcal_nn s_n tc_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
-xdcal_np s_n tc s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
-xdcross_nn s_n tx_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
-xdcross_np s_n tx s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+xresidue_dummy_nn s_n ti_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
+xresidue_dummy_np s_n ti s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+xstraight_dummy_nn s_n tc_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
+xstraight_dummy_np s_n tc s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
+xcrossed_dummy_nn s_n tx_b s_n s_n sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half width
+xcrossed_dummy_np s_n tx s_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half width
 
 .ends sampler

@@ -45,7 +45,7 @@ xtlb tb vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
 
 * stop detector on the falling ramp, kicked up by tb
 xcdm ramp_n xm sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 m=1
-xctm tb xm sky130_fd_pr__cap_mim_m3_1 w=3.837 l=3.837 m=1
+xctm tb xm sky130_fd_pr__cap_mim_m3_1 w=4.069 l=4.069 m=1
 xazmn xm rst ym vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xazmp xm rst_b ym vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1m ym xm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,7 +55,7 @@ xm4m stop_b ym vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 
 * start copy on the rising ramp, kicked down by ta
 xcdc ramp_p xc sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 m=1
-xctc ta xc sky130_fd_pr__cap_mim_m3_1 w=3.837 l=3.837 m=1
+xctc ta xc sky130_fd_pr__cap_mim_m3_1 w=4.069 l=4.069 m=1
 xazcn xc rst yc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xazcp xc rst_b yc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1c yc xc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
