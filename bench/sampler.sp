@@ -43,8 +43,8 @@ xload_np s_n gate_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 set num_threads=1
 save s_p s_n
 run
-let sdiff = v(s_p) - v(s_n)
-let scm = (v(s_p) + v(s_n)) / 2
+let difference = v(s_p) - v(s_n)
+let common = (v(s_p) + v(s_n)) / 2
 
 let missing = 1e99
 let step = 0.07
@@ -60,28 +60,28 @@ let t1_pos = missing
 let t3_pos = missing
 let t1_neg = missing
 let t3_neg = missing
-meas tran end_pos find sdiff at=25.5n
-meas tran end_neg find sdiff at=75.5n
-meas tran t1_pos when sdiff=$&level1 rise=1 from=5n to=25n
-meas tran t3_pos when sdiff=$&level3 rise=1 from=5n to=25n
-meas tran t1_neg when sdiff=-$&level1 fall=1 from=55n to=75n
-meas tran t3_neg when sdiff=-$&level3 fall=1 from=55n to=75n
+meas tran end_pos find difference at=25.5n
+meas tran end_neg find difference at=75.5n
+meas tran t1_pos when difference=$&level1 rise=1 from=5n to=25n
+meas tran t3_pos when difference=$&level3 rise=1 from=5n to=25n
+meas tran t1_neg when difference=-$&level1 fall=1 from=55n to=75n
+meas tran t3_neg when difference=-$&level3 fall=1 from=55n to=75n
 
 * pedestal
 let after_pos = missing
 let after_neg = missing
 let cm_before = missing
 let cm_after = missing
-meas tran after_pos find sdiff at=27n
-meas tran after_neg find sdiff at=77n
-meas tran cm_before find scm at=25.5n
-meas tran cm_after find scm at=27n
+meas tran after_pos find difference at=27n
+meas tran after_neg find difference at=77n
+meas tran cm_before find common at=25.5n
+meas tran cm_after find common at=27n
 
 * calibration paths
 let straight = missing
 let crossed = missing
-meas tran straight find sdiff at=125.5n
-meas tran crossed find sdiff at=175.5n
+meas tran straight find difference at=125.5n
+meas tran crossed find difference at=175.5n
 
 let found = vector(12)
 let found[0] = end_pos

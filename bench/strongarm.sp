@@ -58,7 +58,7 @@ xinput_p input_b cmp logic logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 set num_threads=1
 save cmp xdut.g_p xdut.g_n xdut.clock_b vdd vsup#branch
 run
-let gdiff = v(xdut.g_p) - v(xdut.g_n)
+let gate_difference = v(xdut.g_p) - v(xdut.g_n)
 
 let missing = 1e99
 let periods = 16
@@ -135,10 +135,10 @@ meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=387.9n to=400n
 let g_zero = missing
 let g_step = missing
 if t_zero < 1e98
-  meas tran g_zero find gdiff at=$&t_zero
+  meas tran g_zero find gate_difference at=$&t_zero
 end
 if t_step < 1e98
-  meas tran g_step find gdiff at=$&t_step
+  meas tran g_step find gate_difference at=$&t_step
 end
 
 * supply current, idle and during a trim period

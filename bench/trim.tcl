@@ -1,5 +1,3 @@
-# production trim with the fsm cosimulated on the whole circuit, then the gain at the code it stored
-
 set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
@@ -83,7 +81,7 @@ print c0_end c1_end c2_end c3_end c4_end ch_end cal_en_end cal_neg_end done_end
 }
 
 proc trim {} {
-    global vdd temp library period
+    global vdd temp library period max_clocks
     if {![file isfile $library]} {
         fail "$library is missing; build it with make cosim"
     }
@@ -101,7 +99,10 @@ proc trim {} {
     if {$clocks < 1} {
         fail "trim_done rose at $done ns, before the first clock after trim_start at $started ns"
     }
-    if {$end < $done + $period} {
+    if {$clocks > $max_clocks} {
+        fail "trim_done rose $clocks clocks after trim_start, later than the $max_clocks allowed"
+    }
+    if {$end < $done + $period - 1} {
         fail "simulation ended at $end ns, less than a cycle after trim_done at $done ns"
     }
     puts stderr [format "trim: %.0f ns in %.0f s, %.2f s a cycle" $end $seconds [expr {$seconds * $period / $end}]]

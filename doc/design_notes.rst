@@ -66,3 +66,22 @@ replica, which kept amplifying from stop to the end of the period and drove its 
 vcm. The replica now stops with the core's stop latch (phase ``ampr``), and vcm comes from two
 lvt PMOS diodes (5 uA at typical, 1.7 uA at the slow corner). vcm now settles within 30 mV of
 vdd/2 at every corner (``settle`` probe runs, not kept as a bench).
+
+Comparator load on the outputs
+------------------------------
+
+The comparator's hold switches connect its sampling capacitors to the outputs only in the trim,
+but their junctions and the gates of their half-width dummies load the outputs in every cycle.
+With them the gain at code 16 fell from 3.04 to 2.67 (``function`` bench, typical). Both
+degeneration capacitors, the replica's batteries, the detector threshold and the bias current
+were scaled by 1.12 together, which restores the core's optimum gain and its optimum time and
+keeps the replica in step, and code 16 gives 3.00 again.
+
+Mid-supply reset switches
+-------------------------
+
+At ss, 1.7 V and -20 C the regular NMOS of a transmission gate at about 0.82 V has little
+overdrive and the PMOS almost none. The replica's ramps were still 70 mV from vcm at the end of
+the 25 ns reset, so every cycle started from a different point. Every switch that works near
+mid-supply (output and ramp resets, the replica's common plate, the input-plate short and the
+sampled-supply shorts) now has an lvt NMOS.

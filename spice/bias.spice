@@ -10,17 +10,17 @@ xoffi ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * vbn, a copy of the core nmos at iref
 xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30.5 l=0.5 ad=8.85 as=8.85 pd=61.6 ps=61.6
-xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vbp, a copy of the core pmos at 0.7 iref
 xn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.1 as=6.1 pd=42.6 ps=42.6
 xp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * detector bias, 0.4 iref into a copy of the starved pmos
 xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xp1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
+xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * vcm at vdd/2 from two equal lvt pmos diodes, 11 uA at typical and still 3.4 uA
 * at ss and -20 C, to hold it against the common-mode charge of every output reset
@@ -28,5 +28,5 @@ xvs1 vt pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xvd1 vcm vcm vt vt sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvd2 vb vb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvs2 vb pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends bias

@@ -25,7 +25,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_gen_dly
 
-.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b amp amp_b ampr ampr_b hld hld_b cmp_clk cal_neg_b vdd vss
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b hld hld_b cmp_clk cal_neg_b vdd vss
 
 * clock held high in power-down
 xck0 clk pd ckb vdd vss phase_gen_nor2
@@ -41,6 +41,13 @@ xt1 rst t1 vdd vss phase_gen_dly
 xt2 t1 t2 vdd vss phase_gen_dly
 xt5 rst t2 trk_b vdd vss phase_gen_nor2
 xt6 trk_b trk vdd vss phase_gen_inv
+
+* core input plates shorted as soon as tracking ends, so they settle before the core starts
+xk4 trk k4 vdd vss phase_gen_dly
+xk5 k4 k5 vdd vss phase_gen_dly
+xk1 k5 ck shc0 vdd vss phase_gen_nor2
+xk2 shc0 shc_b vdd vss phase_gen_inv wn=2 wp=4
+xk3 shc_b shc vdd vss phase_gen_inv wn=2 wp=4
 
 * input select
 xs1 cal_en cal_en_b vdd vss phase_gen_inv

@@ -7,16 +7,16 @@ xtsn ta sh tb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xtsp ta sh_b tb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * step capacitors, 78 fF against 1 pF per gate gives vdd x 0.078
-xcvnp ta gnp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
-xcvpp ta gpp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
-xcvnn tb gnn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
-xcvpn tb gpn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 mult=1
+xcvnp ta gnp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
+xcvpp ta gpp sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
+xcvnn tb gnn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
+xcvpn tb gpn sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
 
 * gate totals matched to twice the core coupling
-xcsnp pl gnp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
-xcspp pl gpp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
-xcsnn pl gnn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
-xcspn pl gpn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32 mult=1
+xcsnp pl gnp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32
+xcspp pl gpp sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32
+xcsnn pl gnn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32
+xcspn pl gpn sky130_fd_pr__cap_mim_m3_1 w=21.32 l=21.32
 
 * common plate floats in amplification, as the core's shorted input plates do
 xpln pl rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,8 +37,8 @@ xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.
 xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * batteries, twice the core
-xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82 mult=1
-xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82 mult=1
+xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82
+xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82
 
 * battery reset
 xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

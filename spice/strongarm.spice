@@ -21,20 +21,20 @@ xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xclock_p clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, low-leakage length
 
 * target select
-xstraight_pn tgt_p cal_neg_b target_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ with the plate reset, 10 time constants at ss for a 180 mV change of cal_neg
-xstraight_pp tgt_p cal_neg target_p vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ carries the 0.99 V side at ss, where the nfet is nearly off
-xcrossed_pn tgt_n cal_neg target_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pn
-xcrossed_pp tgt_n cal_neg_b target_p vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as straight_pp
-xstraight_nn tgt_n cal_neg_b target_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pn
-xstraight_np tgt_n cal_neg target_n vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as straight_pp
-xcrossed_nn tgt_p cal_neg target_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pn
-xcrossed_np tgt_p cal_neg_b target_n vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as straight_pp
+xstraight_pn tgt_p cal_neg_b target_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the plate reset, about seven time constants within rst at ss
+xstraight_pp tgt_p cal_neg target_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the 0.99 V side at ss, where the nfet is nearly off
+xcrossed_pn tgt_n cal_neg target_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as straight_pn
+xcrossed_pp tgt_n cal_neg_b target_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pp
+xstraight_nn tgt_n cal_neg_b target_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as straight_pn
+xstraight_np tgt_n cal_neg target_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pp
+xcrossed_nn tgt_p cal_neg target_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as straight_pn
+xcrossed_np tgt_p cal_neg_b target_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pp
 
 * left plates
-xreset_pn target_p rst plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles a 20 mV step to 10 uV within rst at ss
-xreset_pp target_p rst_b plate_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the nfet for the 0.99 V side
+xreset_pn target_p rst plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider switches inject more level-dependent charge than they gain in settling
+xreset_pp target_p rst_b plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the 0.99 V side
 xreset_dummy_pn plate_p rst_b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width, takes the plate's half of the channel charge
-xreset_dummy_pp plate_p rst plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
+xreset_dummy_pp plate_p rst plate_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
 xhold_pn out_p hold_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ smaller hold switches misjudge 0.3 mV at ss, see below
 xhold_pp out_p hold_b_late plate_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the nfet for the 0.99 V side
 xhold_plate_dummy_pn plate_p hold_b_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width on each side of the switch
@@ -42,9 +42,9 @@ xhold_plate_dummy_pp plate_p hold_late plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l
 xhold_out_dummy_pn out_p hold_b_late out_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
 xhold_out_dummy_pp out_p hold_late out_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
 xreset_nn target_n rst plate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as reset_pn
-xreset_np target_n rst_b plate_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as reset_pp
+xreset_np target_n rst_b plate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as reset_pp
 xreset_dummy_nn plate_n rst_b plate_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width
-xreset_dummy_np plate_n rst plate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
+xreset_dummy_np plate_n rst plate_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
 xhold_nn out_n hold_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as hold_pn
 xhold_np out_n hold_b_late plate_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as hold_pp
 xhold_plate_dummy_nn plate_n hold_b_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
