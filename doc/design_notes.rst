@@ -85,3 +85,25 @@ overdrive and the PMOS almost none. The replica's ramps were still 70 mV from vc
 the 25 ns reset, so every cycle started from a different point. Every switch that works near
 mid-supply (output and ramp resets, the replica's common plate, the input-plate short and the
 sampled-supply shorts) now has an lvt NMOS.
+
+Input-plate short too late at the slow corner
+---------------------------------------------
+
+The core's input plates were shorted on the amplify edge, the same edge that starts the replica,
+and the core started about 0.8 ns later through the start copy. At ss, 1.7 V and -20 C the plates
+had not met when the core started, so the gates saw 37 mV for a 70 mV input and 17 mV for
+35 mV. The plates are now shorted by their own phase ``shc``, two delay stages after tracking
+ends, through a wider lvt gate. At typical the gates see 0.92 of the plate step before the core
+starts, and twice the input gives twice the gate step within 0.1%.
+
+Open at the slow corner
+-----------------------
+
+At ss, 1.7 V and -20 C the whole circuit still expands: a 70 mV input is amplified 8.9% more
+than a 35 mV one (``lin`` probe at code 16, schematic), where typical shows -0.38% and fast
++0.07%. The THD bench gives -31 dBc there (``thd`` bench, slow, code 11). The gate steps are
+proportional within 1.5% at the start of amplification, so most of the expansion arises in the
+core during amplification. The stop detector adds 2.6 to 3.3 ns of delay on its slow ramp
+(``v2t`` bench), and that delay does not track the optimum time over temperature. The trimmed
+gain at 1.7 V and -20 C is 2.80 against 3.0 at 1.8 V and 25 C (``gain`` bench, slow). Both rows
+stay pending with these figures.
