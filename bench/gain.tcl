@@ -1,9 +1,8 @@
-# trim search at 1.8 V and 25 C, then the gain at the run's supply and temperature
-
 set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
 
+# trim at 1.8 V and 25 C, gain at the run's supply and temperature
 set code [wholecircuit::trimmed_code]
 set gain [wholecircuit::gain $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $code final]
 

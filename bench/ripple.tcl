@@ -1,6 +1,3 @@
-# trim search, then 70 mV DC under 50 mVpp supply ripple at 7.3 MHz with 1 ns edges:
-# 4 quiet samples, 64 rippled ones, and single edges placed on the reset release and just before stop
-
 set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
@@ -15,27 +12,8 @@ set code [wholecircuit::trimmed_code]
 set parameters "code=$code half=0 calen=0 calneg=0 vcal=60m"
 
 # quiet gain, stop and reset release at the run's conditions
-set body {
-vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
-.control
-set num_threads=1
-save v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.amp) v(xdut.rst)
-tran 0.1n 151n
-let od = v(out_p) - v(out_n)
-let id = v(in_p) - v(in_n)
-meas tran out_pos find od at=100.9n
-meas tran out_neg find od at=150.9n
-meas tran in_pos find id at=75n
-meas tran in_neg find id at=125n
-meas tran stop when v(xdut.amp)=0.9 fall=2
-meas tran release when v(xdut.rst)=0.9 fall=2
-print out_pos out_neg in_pos in_neg stop release
-.endc
-}
-set quiet [wholecircuit::run quiet $vdd $temp $parameters $body 600]
-set gain [measure::held_gain \
-    [measure::figure $quiet in_pos] [measure::figure $quiet out_pos] \
-    [measure::figure $quiet in_neg] [measure::figure $quiet out_neg]]
+set quiet [wholecircuit::held $vdd $temp $code quiet]
+set gain [wholecircuit::held_gain $quiet]
 set stop [expr {[measure::figure $quiet stop] * 1e9 - $period}]
 set release [expr {[measure::figure $quiet release] * 1e9 - $period}]
 
@@ -59,7 +37,7 @@ for {set edge $start} {$edge < $end} {set edge [expr {$edge + $ripple_period / 2
 }
 set current [level [expr {-$sign}]]
 
-# single edges, each ending at a chosen instant of its own cycle
+# single edges on the reset release and just before stop, each in its own cycle
 set cases {}
 foreach sign {1 -1} {
     lappend cases [list [expr {$release + 0.5}] $sign]
@@ -82,7 +60,7 @@ foreach case $cases {
 }
 set last $cycle
 
-# main run, one held sample a clock
+# 4 quiet samples, 64 rippled ones, then the single edges
 set body "vres res 0 70m\n.control\nset num_threads=1\nsave v(out_p) v(out_n)\n"
 append body "alter @vripple\[pwl\] = \[ [join $points] \]\n"
 append body "tran 0.1n [expr {($last + 1) * $period + 1}]n\nlet od = v(out_p) - v(out_n)\n"

@@ -1,5 +1,3 @@
-# trim search, then a 64-point coherent 140 mVpp sine at the run's supply and temperature
-
 set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
@@ -8,9 +6,10 @@ set points 64
 set cycles 7
 set frequency [expr {$cycles * 20e6 / $points}]
 
+# trim at 1.8 V and 25 C, record at the run's supply and temperature
 set code [wholecircuit::trimmed_code]
 
-# one cycle of warm-up, then one held sample a clock, read 1 ns after each rising edge
+# one cycle of warm-up, then one held sample a clock, read as the next stage takes it
 set body "vres res 0 sin(0 70m $frequency 0 0 0)\n.control\nset num_threads=1\nsave v(out_p) v(out_n)\n"
 append body "tran 0.1n [expr {($points + 1) * 50 + 1}]n\nlet od = v(out_p) - v(out_n)\n"
 set names {}

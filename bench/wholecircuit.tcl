@@ -1,5 +1,3 @@
-# decks of the whole circuit for command benches, on the header and netlist that signoff hands over
-
 namespace eval wholecircuit {
     variable root [pwd]
     variable runs 0
@@ -39,13 +37,14 @@ proc wholecircuit::run {name vdd temp parameters body seconds {controls 1}} {
     return [measure::figures [measure::run_ngspice $folder run.sp $seconds]]
 }
 
-# gain at one code from +35 mV and -35 mV, after one cycle of warm-up
-proc wholecircuit::gain {vdd temp code name} {
+# held outputs for +35 mV and -35 mV after one cycle of warm-up, with the
+# second cycle's stop and reset release
+proc wholecircuit::held {vdd temp code name} {
     set body {
 vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(in_p) v(in_n)
+save v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.amp) v(xdut.rst)
 tran 0.1n 151n
 let od = v(out_p) - v(out_n)
 let id = v(in_p) - v(in_n)
@@ -53,13 +52,22 @@ meas tran out_pos find od at=100.9n
 meas tran out_neg find od at=150.9n
 meas tran in_pos find id at=75n
 meas tran in_neg find id at=125n
-print out_pos out_neg in_pos in_neg
+meas tran stop when v(xdut.amp)=0.9 fall=2
+meas tran release when v(xdut.rst)=0.9 fall=2
+print out_pos out_neg in_pos in_neg stop release
 .endc
 }
-    set figures [run $name $vdd $temp "code=$code half=0 calen=0 calneg=0 vcal=60m" $body 600]
+    return [run $name $vdd $temp "code=$code half=0 calen=0 calneg=0 vcal=60m" $body 600]
+}
+
+proc wholecircuit::held_gain {figures} {
     return [measure::held_gain \
         [measure::figure $figures in_pos] [measure::figure $figures out_pos] \
         [measure::figure $figures in_neg] [measure::figure $figures out_neg]]
+}
+
+proc wholecircuit::gain {vdd temp code name} {
+    return [held_gain [held $vdd $temp $code $name]]
 }
 
 # binary search at 1.8 V and 25 C of the run's process corner, ending on the nearer code

@@ -107,3 +107,57 @@ core during amplification. The stop detector adds 2.6 to 3.3 ns of delay on its 
 (``v2t`` bench), and that delay does not track the optimum time over temperature. The trimmed
 gain at 1.7 V and -20 C is 2.80 against 3.0 at 1.8 V and 25 C (``gain`` bench, slow). Both rows
 stay pending with these figures.
+
+Output common mode during amplification
+---------------------------------------
+
+The outputs leave reset at vcm, but when the amplify switches close, each NMOS drain (clamped to
+vss in reset) and each PMOS drain (clamped to vdd) shares its charge with the output, and the
+batteries' common mode jumps with the sources. In the first 1.5 ns both outputs fall by about
+30 mV, and the held outputs end about 45 mV below vcm (doc/function_tt.png, ``function`` bench at
+typical, schematic). The differential output is not disturbed by it, but the next stage sees a
+common mode that moves with the corner (0.79 V at slow, 0.84 V at typical, 0.89 V at fast). This
+is open, and a precharge of the drains that costs no static current is the next step.
+
+Simulation time
+---------------
+
+A 50 ns cycle of the whole circuit takes about 6 s of one core at a 0.1 ns largest step (the
+``function`` bench's four cycles take 27 s with the model load), and 8 to 11 s in the trim bench,
+where ngspice tightens the truncation error once the logic bridges are in the deck.
+
+CI duration
+-----------
+
+On 8 cores the whole of ``.ci/run`` takes about 26 minutes, of which ``signoff run`` spends 1478 s
+in its spec check (run of the first complete configuration, schematic). The longest single runs
+are a ripple run (11 minutes), a THD run (8.7 minutes) and a trim run (6.5 minutes), all under
+full load and all over the plan's 6-minute budget a run. The 27 trimmed-gain runs, each with its
+own search, take about 3.3 minutes each.
+
+Rows still missed
+-----------------
+
+Attempt 1 is the first complete circuit, run whole by ``signoff run`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt 1
+     - Cause as far as it is known
+   * - gain_trimmed
+     - 2.814 at slow, 1.7 V, -20 C; the other 26 points 2.912 to 3.079
+     - the stop detector's delay on its slow ramp drifts with temperature, and the gain at the
+       slow corner falls 4.5% from 1.8 V to 1.7 V at -20 C
+   * - thd
+     - -32.1 dBc at slow; -60.5 dBc or better at typical and fast
+     - at slow, 1.7 V, -20 C the whole circuit stops before the optimum time and expands (see
+       above)
+   * - ripple_error
+     - 2.44 to 3.10 mV at slow and fast
+     - not analysed yet
+   * - v2t_trip_drift
+     - 4.1 to 5.5 mV from -20 C to 85 C
+     - the starved first stage recovers slowly from the threshold kick, and the delay scales
+       with absolute temperature; a second auto-zeroed stage is the planned fix

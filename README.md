@@ -9,7 +9,7 @@ sampled supply, reaches a threshold that is also a fraction of the sampled suppl
 same CDL law, so the gain at stop is a capacitor ratio, and one production trim of the replica's
 load sets it to 3.0.
 
-```
+``
             clk   pd                 trim_start trim_ovr trim_in[4:0]
              |     |                        |       |       |
          +---v-----v----+             +-----v-------v-------v------+
@@ -24,7 +24,7 @@ load sets it to 3.0.
          | bias |---+->| replica   |->|   v2t     |<-+ code[4:0], half
          +------+ vbn  +-----------+  +-----+-----+
                   vbp   v_s step            +--> stop
-```
+``
 
 ## Contents
 
@@ -57,3 +57,23 @@ everything that failed is listed in signoff/pending.
 Figures of the schematic (no layout is drawn yet), from `signoff run signoff/nastrel.toml` unless
 the row says otherwise. The specification's limits are in signoff/nastrel.limits.toml.
 
+| row | limit | result | corners | source |
+|---|---|---|---|---|
+| function_typical | 2.76 to 3.24 | 2.981 at code 16 | tt | schematic, `function` |
+| function_corners | 2.52 to 3.48 | 2.775 to 2.981 at code 16 | tt, slow, fast | schematic, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.814 to 3.079, missed at slow, 1.7 V, -20 C | 9 supply and temperature points a corner | schematic, `gain` |
+| thd | at most -55 dBc | -60.5 dBc or better at tt and fast, -32.1 dBc at slow | tt, slow, fast | schematic, `thd` |
+| ripple_error | at most 1 mV | 2.44 to 3.10 mV | slow, fast, 2 seeds | schematic, `ripple` |
+| offset_sigma | at most 6 mV | 1.53 mV | tt, 20 seeds | schematic, `offset` |
+| trim_clocks | at most 48 | 37 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
+| trim_gain | 2.955 to 3.045 | 2.995 to 3.014 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 87.6 uA | tt | schematic, `power` |
+| noise (stretch) | at most 200 uV rms | 277 to 327 uV rms, an estimate from kT/C and .noise at frozen bias | tt, slow, fast | schematic, `noise` |
+| model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
+
+The project's own rows (sampler, comparator and V2T block benches) are in signoff/nastrel.toml.
+All of them are met except the detector's trip drift over temperature (4.1 to 5.5 mV against
+1.4 mV). Rows not met and parts not built are listed with their reasons in signoff/pending, and
+doc/design_notes.rst records the design failures met so far. doc/function_tt.png shows the
+phases, the replica's ramps and the outputs of the `function` bench at typical; it is written
+by doc/waveforms.tcl (which needs gnuplot).
