@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand
-against the requirements and the plan, and ran nothing. A second review of the plan added cases
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases against
+the requirements and the plan, and ran nothing. A second review of the plan added cases
 12 to 14. Each row gives the failing case, its severity, the fix taken into the design and the
 test or run that covers it in this project.
 
