@@ -111,13 +111,15 @@ stay pending with these figures.
 Output common mode during amplification
 ---------------------------------------
 
-The outputs leave reset at vcm, but when the amplify switches close, each NMOS drain (clamped to
-vss in reset) and each PMOS drain (clamped to vdd) shares its charge with the output, and the
-batteries' common mode jumps with the sources. In the first 1.5 ns both outputs fall by about
-30 mV, and the held outputs end about 45 mV below vcm (doc/function_tt.png, ``function`` bench at
-typical, schematic). The differential output is not disturbed by it, but the next stage sees a
-common mode that moves with the corner (0.79 V at slow, 0.84 V at typical, 0.89 V at fast). This
-is open, and a precharge of the drains that costs no static current is the next step.
+The outputs leave reset at vcm, but when the amplify switches closed, each PMOS drain (clamped to
+vdd in reset) fell and each NMOS drain (clamped to vss) rose, and through the floating gate
+network and batteries the NMOS currents surged at the start. Both outputs fell by about 30 mV in
+the first 1.5 ns and the held outputs ended 45 to 60 mV below vcm. A 16 fF capacitor from each
+NMOS gate to the PMOS drain of the same half (32 fF in the replica) cancels the kick: the held
+common mode is now within 10 mV of vdd/2 at every corner (0.844 V at slow, 0.895 V at typical,
+0.941 V at fast, ``function`` bench, schematic). The capacitors also slowed both circuits, so
+the bias current was raised by 1.45 (vbn diode from 30.5 um to 21 um), which brings the window
+back to 10.5 ns at typical.
 
 Simulation time
 ---------------

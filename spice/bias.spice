@@ -9,7 +9,7 @@ xoffp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xoffi ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbn, a copy of the core nmos at iref
-xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30.5 l=0.5 ad=8.85 as=8.85 pd=61.6 ps=61.6
+xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.6 ps=42.6
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vbp, a copy of the core pmos at 0.7 iref

@@ -29,6 +29,12 @@ xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6
 xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
+* common-mode compensation: each pmos drain falls from vdd and each nmos drain rises from
+* vss when the amplify switches close, and without these the outputs lost about 60 mV of
+* common mode in the first nanoseconds
+xkp gnp dpp sky130_fd_pr__cap_mim_m3_1 w=2.678 l=2.678
+xkn gnn dpn sky130_fd_pr__cap_mim_m3_1 w=2.678 l=2.678
+
 * battery reset
 xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrpn spn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -40,6 +40,10 @@ xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.
 xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82
 xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82
 
+* common-mode compensation, twice the core's
+xkp gnp dpp sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+xkn gnn dpn sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+
 * battery reset
 xrpp spp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpn spn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
