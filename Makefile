@@ -1,10 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nastrel.toml
 
-include rtl/build.mk
-
 .PHONY: all function test trim signoff clean
 all: cosim function
+
+include rtl/build.mk
 
 # whole circuit at typical, gain and held outputs
 function:

@@ -99,14 +99,15 @@ starts, and twice the input gives twice the gate step within 0.1%.
 Open at the slow corner
 -----------------------
 
-At ss, 1.7 V and -20 C the whole circuit still expands: a 70 mV input is amplified 8.9% more
+At ss, 1.7 V and -20 C the first complete circuit expanded: a 70 mV input is amplified 8.9% more
 than a 35 mV one (``lin`` probe at code 16, schematic), where typical shows -0.38% and fast
 +0.07%. The THD bench gives -31 dBc there (``thd`` bench, slow, code 11). The gate steps are
 proportional within 1.5% at the start of amplification, so most of the expansion arises in the
 core during amplification. The stop detector adds 2.6 to 3.3 ns of delay on its slow ramp
 (``v2t`` bench), and that delay does not track the optimum time over temperature. The trimmed
-gain at 1.7 V and -20 C is 2.80 against 3.0 at 1.8 V and 25 C (``gain`` bench, slow). Both rows
-stay pending with these figures.
+gain at 1.7 V and -20 C was 2.80 against 3.0 at 1.8 V and 25 C (``gain`` bench, slow). The
+common-mode compensation below reduced the expansion to 3.0%, and the table at the end keeps the
+figures of both attempts.
 
 Output common mode during amplification
 ---------------------------------------
@@ -131,35 +132,43 @@ where ngspice tightens the truncation error once the logic bridges are in the de
 CI duration
 -----------
 
-On 8 cores the whole of ``.ci/run`` takes about 26 minutes, of which ``signoff run`` spends 1478 s
-in its spec check (run of the first complete configuration, schematic). The longest single runs
-are a ripple run (11 minutes), a THD run (8.7 minutes) and a trim run (6.5 minutes), all under
+On 8 cores the whole of ``.ci/run`` takes about 28 minutes, of which ``signoff run`` spends 1434 s
+in its spec check (attempt 2, schematic). The longest single runs
+are a ripple run (11.7 minutes), a THD run (9.5 minutes) and a trim run (7.2 minutes), all under
 full load and all over the plan's 6-minute budget a run. The 27 trimmed-gain runs, each with its
 own search, take about 3.3 minutes each.
 
 Rows still missed
 -----------------
 
-Attempt 1 is the first complete circuit, run whole by ``signoff run`` on the schematic.
+Attempt 1 is the first complete circuit, run whole by ``signoff run`` on the schematic. Attempt 2
+adds the common-mode compensation and the 1.45 times higher bias current, also run whole by
+``signoff run`` on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Attempt 1
+     - Attempt 2
      - Cause as far as it is known
    * - gain_trimmed
      - 2.814 at slow, 1.7 V, -20 C; the other 26 points 2.912 to 3.079
-     - the stop detector's delay on its slow ramp drifts with temperature, and the gain at the
-       slow corner falls 4.5% from 1.8 V to 1.7 V at -20 C
+     - 2.812 at typical, 1.7 V, -20 C and 2.840 at slow, 1.8 V, -20 C; the other 25 points
+       2.911 to 3.035
+     - the stop detector's delay on its slow ramp drifts with temperature, and at -20 C the gain
+       moves with the supply by up to 6%
    * - thd
      - -32.1 dBc at slow; -60.5 dBc or better at typical and fast
-     - at slow, 1.7 V, -20 C the whole circuit stops before the optimum time and expands (see
-       above)
+     - -36.5 dBc at slow; -62.0 dBc at best
+     - at slow, 1.7 V, -20 C the whole circuit stops before its optimum time and expands (a
+       70 mV input gains 3.0% more than a 35 mV one at code 16, against 9% at attempt 1)
    * - ripple_error
      - 2.44 to 3.10 mV at slow and fast
+     - 2.54 to 3.02 mV
      - not analysed yet
    * - v2t_trip_drift
      - 4.1 to 5.5 mV from -20 C to 85 C
+     - 3.4 to 4.5 mV
      - the starved first stage recovers slowly from the threshold kick, and the delay scales
        with absolute temperature; a second auto-zeroed stage is the planned fix
