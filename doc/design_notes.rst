@@ -2,7 +2,8 @@ Design notes
 ============
 
 Design failures met while building the first whole circuit, each with its cause and fix. Figures
-are from the schematic at the typical corner unless a note says otherwise.
+are from the schematic at the typical corner, in runs of the named bench while the circuit was
+being built, unless a note says otherwise.
 
 Static current in reset
 -----------------------
@@ -12,7 +13,8 @@ vcm. In reset the gates hold their bias while the sources sit on the rails, so e
 about 7 uA from vdd to vss, and the difference of the NMOS and PMOS currents flowed into vcm. The
 supply current reached 99 uA and vcm fell to 0.50 V. The drains were split, each device reaches
 the output through its own amplify switch, and in reset each drain is clamped to its own source
-rail. Nothing conducts in reset now, and the measured supply current is 72.5 uA (``power`` bench).
+rail. Nothing conducts in reset now. The supply current was then 72.5 uA, and it is 100.6 uA with
+the stiffer vcm and the higher bias current described below (``power`` bench, typical, schematic).
 
 Incomplete reset of the PMOS bias plates
 ----------------------------------------
