@@ -26,6 +26,28 @@ load sets it to 3.0.
                   vbp   v_s step            +--> stop
 ``
 
+## Pins
+
+The analog part is the subcircuit `nastrel` in spice/nastrel.spice. The trim FSM (rtl/trim_fsm.sv)
+is synthesised logic beside it and drives the code and calibration pins.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| clk | in | 20 MHz sample clock, high phase first; reset and tracking in the high phase |
+| iref | in | 10 uA reference current into the pin |
+| in_p, in_n | in | residue, about 0.9 V common mode, up to 140 mVpp differential |
+| cal_p, cal_n | in | calibration step Vcal (60 mV differential), sampled in the trim |
+| tgt_p, tgt_n | in | target 3 Vcal, subtracted in the comparator |
+| out_p, out_n | out | held residue times 3.0; the next stage must open its sampling switch within 1 ns of the rising clock edge, and the output reset starts 2 ns after it |
+| pd | in | power-down, holds the reset state with the bias off |
+| c0 to c4, ch | in | trim code (code 16 nominal, about 1% of gain a code) and the half-code capacitor used by the searches |
+| cal_en, cal_neg | in | trim mode, and the crossed second search |
+| cmp | out | comparator decision, valid before the next rising clock edge |
+
+The FSM's own pins are clk, rst_n, pd, trim_start, trim_ovr, trim_in[4:0], cmp, trim_code[4:0] and
+trim_done. `make trim` runs the production trim, which takes 37 clocks.
+
 ## Contents
 
 | path | contents |
