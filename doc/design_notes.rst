@@ -124,6 +124,21 @@ common mode is now within 10 mV of vdd/2 at every corner (0.844 V at slow, 0.895
 the bias current was raised by 1.45 (vbn diode from 30.5 um to 21 um), which brings the window
 back to 10.5 ns at typical.
 
+Bench read-out after the next stage's switch
+--------------------------------------------
+
+The harness first read the held residue from the next stage's capacitors after their switch had
+opened. The charge of that switch (a bench device, kit transmission gate of 4 um and 8 um) added
+2.5% to the differential value, in proportion to the signal. The benches now read the macro's
+outputs 0.1 ns before the switch opens, which is the value the next stage keeps.
+
+Figures printed twice by ngspice
+--------------------------------
+
+ngspice prints a ``meas`` result once in its own format and once more through ``print``, with a
+different number of digits. The figure reader compared the two as text and stopped the first
+trimmed-gain run with a conflict. It now compares numbers, and tests/measure.test holds the case.
+
 Simulation time
 ---------------
 
