@@ -101,6 +101,8 @@ proc measure::failures {text} {
         {(?i)\mmeas(ure)?\M.*\mfailed}
         {(?i)simulation(\(s\)|s)? aborted}
         {(?i)timestep too small}
+        {(?i)no such command}
+        {(?i)^\s*undefined parameter}
     }
     set result {}
     foreach line [split $text \n] {
@@ -125,10 +127,7 @@ proc measure::drain {channel key name} {
     }
 }
 
-proc measure::run_ngspice {folder deck seconds} {
-    variable runs
-    variable streams
-
+proc measure::check_run {folder deck seconds} {
     if {![file isdirectory $folder]} {
         error "run folder $folder does not exist"
     }
@@ -144,6 +143,26 @@ proc measure::run_ngspice {folder deck seconds} {
             error "$tool is not installed"
         }
     }
+    return $seconds
+}
+
+proc measure::child_status {pipe deck} {
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {return [lindex $code 2]}
+            CHILDKILLED {error "ngspice on $deck was killed by [lindex $code 2]"}
+            default {error "ngspice on $deck failed: $message"}
+        }
+    }
+    return 0
+}
+
+proc measure::run_ngspice {folder deck seconds} {
+    variable runs
+    variable streams
+    set seconds [check_run $folder $deck $seconds]
 
     # start in the run folder
     lassign [chan pipe] error_read error_write
@@ -173,16 +192,7 @@ proc measure::run_ngspice {folder deck seconds} {
     set errors $streams($key,errors)
     array unset streams $key,*
     close $error_read
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status [lindex $code 2]}
-            CHILDKILLED {error "ngspice on $deck was killed by [lindex $code 2]"}
-            default {error "ngspice on $deck failed: $message"}
-        }
-    }
+    set status [child_status $pipe $deck]
 
     # judge the run
     if {$status == 124 || $status == 137} {
@@ -196,6 +206,115 @@ proc measure::run_ngspice {folder deck seconds} {
         error "ngspice on $deck exited with status $status:\n[string trim $errors]"
     }
     return $output
+}
+
+# interactive ngspice
+# One ngspice in pipe mode keeps its circuit and its transient between calls, so a
+# search can stop, change a source and resume without loading the models again.
+
+proc measure::session_open {folder deck seconds} {
+    variable runs
+    variable sessions
+    set seconds [check_run $folder $deck $seconds]
+
+    set here [pwd]
+    cd $folder
+    try {
+        set pipe [open |[list timeout --kill-after=5 $seconds ngspice -p $deck 2>@1] r+]
+    } finally {
+        cd $here
+    }
+    fconfigure $pipe -buffering line -blocking 1 -translation auto
+    set key [incr runs]
+    set sessions($key) [dict create pipe $pipe deck $deck calls 0 log ""]
+    return $key
+}
+
+# Commands go in with an echo of a marker behind them, and the reply ends at the
+# line that is exactly that marker; the echo of the command line itself is longer.
+proc measure::session_send {session commands} {
+    variable sessions
+    if {![info exists sessions($session)]} {
+        error "no open ngspice session $session"
+    }
+    set pipe [dict get $sessions($session) pipe]
+    set deck [dict get $sessions($session) deck]
+    dict incr sessions($session) calls
+    set marker "@@ end of call [dict get $sessions($session) calls]"
+
+    if {[catch {
+        puts $pipe $commands
+        puts $pipe "echo $marker"
+        flush $pipe
+    } message]} {
+        session_abort $session "ngspice on $deck stopped taking commands: $message"
+    }
+    set output ""
+    while {1} {
+        if {[gets $pipe line] < 0} {
+            session_abort $session "ngspice on $deck ended in the middle of a call" $output
+        }
+        if {[string trim $line] eq $marker} {
+            break
+        }
+        append output $line\n
+    }
+    dict append sessions($session) log $output
+    set found [failures $output]
+    if {[llength $found] > 0} {
+        session_abort $session "ngspice on $deck reported errors:\n[join [lrange $found 0 9] \n]"
+    }
+    return $output
+}
+
+proc measure::session_close {session} {
+    variable sessions
+    if {![info exists sessions($session)]} {
+        error "no open ngspice session $session"
+    }
+    set pipe [dict get $sessions($session) pipe]
+    set deck [dict get $sessions($session) deck]
+    catch {
+        puts $pipe quit
+        flush $pipe
+    }
+    catch {close $pipe write}
+    set rest [read $pipe]
+    set log [dict get $sessions($session) log]$rest
+    unset sessions($session)
+    set status [child_status $pipe $deck]
+    if {$status == 124 || $status == 137} {
+        error "ngspice on $deck timed out"
+    }
+    set found [failures $rest]
+    if {[llength $found] > 0} {
+        error "ngspice on $deck reported errors:\n[join [lrange $found 0 9] \n]"
+    }
+    if {$status != 0} {
+        error "ngspice on $deck exited with status $status"
+    }
+    return $log
+}
+
+# Ends a session that went wrong; the exit status says whether it timed out.
+proc measure::session_abort {session message {output ""}} {
+    variable sessions
+    set pipe [dict get $sessions($session) pipe]
+    set deck [dict get $sessions($session) deck]
+    unset sessions($session)
+    catch {close $pipe write}
+    catch {append output [read $pipe]}
+    if {[catch {child_status $pipe $deck} status]} {
+        set status -1
+    }
+    if {$status == 124 || $status == 137} {
+        error "ngspice on $deck timed out"
+    }
+    set found [failures $output]
+    if {[llength $found] > 0} {
+        append message ":\n[join [lrange $found 0 9] \n]"
+    }
+    error $message
 }
 
 # signoff header

@@ -100,6 +100,10 @@ test failures-found {} -body {
     measure::failures "tau = 1\nError: measure  bad  when(WHEN) : out of interval\n .meas tran bad when v(out)=2 failed!\ndoAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\nerror: no such vector\nWarning: vector x\n"
 } -result {{Error: measure  bad  when(WHEN) : out of interval} {.meas tran bad when v(out)=2 failed!} {doAnalyses: TRAN:  Timestep too small} {simulation(s) aborted} {error: no such vector}}
 
+test failures-unknown-command {} -body {
+    measure::failures "ngspice 3 -> foo\nfoo: no such command available in ngspice\nx = 1"
+} -result {{foo: no such command available in ngspice}}
+
 test failures-none {} -body {
     measure::failures $output
 } -result {}
@@ -162,6 +166,65 @@ test ngspice-no-deck {} -body {
 test ngspice-bad-bound {} -body {
     set folder [deck bound $rc]
     measure::run_ngspice $folder bound.sp 0
+} -returnCodes error -match glob -result {time bound must be positive*}
+
+# interactive ngspice
+
+set charge {rc session
+v1 in 0 1
+r1 in out 1k
+c1 out 0 1n
+.end}
+
+proc last {name} {
+    return "print $name\[length(time)-1\]"
+}
+
+test session-resume {} -body {
+    set folder [deck charge $charge]
+    set session [measure::session_open $folder charge.sp 60]
+    measure::session_send $session "stop when time > 2u\ntran 1n 10u 0 10n"
+    set first [measure::session_send $session [last v(out)]]
+    measure::session_send $session "alter v1 = 0\ndelete all\nstop when time > 5u\nresume"
+    set second [measure::session_send $session [last v(out)]]
+    measure::session_close $session
+    regexp {= (\S+)} $first -> high
+    regexp {= (\S+)} $second -> low
+    format "%.3f %.4f" $high $low
+} -result {1.000 0.0498}
+
+test session-unknown-command {} -body {
+    set folder [deck unknown $charge]
+    set session [measure::session_open $folder unknown.sp 60]
+    measure::session_send $session "foo bar"
+} -returnCodes error -match glob -result {*reported errors*no such command*}
+
+test session-failed-meas {} -body {
+    set folder [deck session_meas $charge]
+    set session [measure::session_open $folder session_meas.sp 60]
+    measure::session_send $session "tran 1n 1u\nmeas tran late when v(out)=2"
+} -returnCodes error -match glob -result {*reported errors*}
+
+test session-timeout {} -body {
+    set folder [deck session_slow $charge]
+    set session [measure::session_open $folder session_slow.sp 1]
+    measure::session_send $session "tran 1p 1 0 1p"
+} -returnCodes error -match glob -result {*timed out}
+
+test session-closed {} -body {
+    set folder [deck closed $charge]
+    set session [measure::session_open $folder closed.sp 60]
+    measure::session_close $session
+    measure::session_send $session "op"
+} -returnCodes error -match glob -result {no open ngspice session*}
+
+test session-no-deck {} -body {
+    measure::session_open $scratch nodeck.sp 60
+} -returnCodes error -match glob -result {deck nodeck.sp does not exist*}
+
+test session-bad-bound {} -body {
+    set folder [deck session_bound $charge]
+    measure::session_open $folder session_bound.sp -1
 } -returnCodes error -match glob -result {time bound must be positive*}
 
 file delete -force $scratch
