@@ -2,6 +2,10 @@
 * the including deck sets vcal and the residue source vres (node res), and drives
 * c0..c4, ch, cal_en and cal_neg, from bench/controls.spice or from the trim logic
 
+* Tighter truncation error than the default, with the step bounded at 1 ns,
+* holds the held outputs within 0.05 mV of a 0.05 ns, reltol=3e-5 run.
+.option trtol=1
+
 * supply with a series ripple source, reference and clock
 vdd vdd_dc 0 {vdd}
 vripple vdd vdd_dc pwl(0 0)
@@ -11,8 +15,11 @@ rclk clkd clk 200
 vpd pd 0 0
 
 * residue from 1 kohm per side
-ep inp 0 vol='0.9 + v(res)/2'
-en inn 0 vol='0.9 - v(res)/2'
+* Linear controlled sources, because expression sources made whole-circuit runs
+* 14% slower under signoff's start-up settings.
+vmid mid 0 0.9
+ep inp mid res 0 0.5
+en inn mid res 0 -0.5
 rp inp in_p 1k
 rn inn in_n 1k
 

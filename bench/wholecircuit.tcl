@@ -1,6 +1,13 @@
 namespace eval wholecircuit {
     variable root [pwd]
     variable runs 0
+    variable search_session ""
+    variable search_folder ""
+    variable search_probes 0
+
+    # three cycles a code, at most six probes for 32 codes
+    variable probe_ns 150
+    variable probe_limit 6
 }
 
 proc wholecircuit::header {vdd temp} {
@@ -11,19 +18,23 @@ proc wholecircuit::header {vdd temp} {
     return [measure::retarget_header $text $vdd $temp]
 }
 
-# one deck in its own folder; body holds the stimulus and the control block, and
-# controls 0 leaves the trim code and calibration lines to the body
-proc wholecircuit::run {name vdd temp parameters body seconds {controls 1}} {
+proc wholecircuit::folder {name} {
     global env
-    variable root
     variable runs
     set folder [file join $env(SIGNOFF_DIR) [format %02d_%s [incr runs] $name]]
     file mkdir $folder
+    return $folder
+}
+
+# body holds the stimulus and, for a batch run, the control block; controls 0
+# leaves the trim code and calibration lines to the body
+proc wholecircuit::deck {folder name vdd temp parameters body {controls 1}} {
+    global env
+    variable root
     set deck [file join $folder run.sp]
     set file [open $deck w]
     puts $file "nastrel $name"
     puts $file [header $vdd $temp]
-    puts $file ".option rshunt=1e12"
     puts $file ".include $env(SIGNOFF_NETLIST)"
     puts $file ".include [file join $root spice nastrel.spice]"
     puts $file ".param $parameters"
@@ -34,7 +45,13 @@ proc wholecircuit::run {name vdd temp parameters body seconds {controls 1}} {
     puts $file $body
     puts $file ".end"
     close $file
-    return [measure::figures [measure::run_ngspice $folder run.sp $seconds]]
+    return run.sp
+}
+
+proc wholecircuit::run {name vdd temp parameters body seconds {controls 1}} {
+    set folder [folder $name]
+    set deck [deck $folder $name $vdd $temp $parameters $body $controls]
+    return [measure::figures [measure::run_ngspice $folder $deck $seconds]]
 }
 
 # held outputs for +35 mV and -35 mV after one cycle of warm-up, with the
@@ -45,7 +62,7 @@ vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.amp) v(xdut.rst)
-tran 0.1n 151n
+tran 0.1n 151n 0 1n
 let od = v(out_p) - v(out_n)
 let id = v(in_p) - v(in_n)
 meas tran out_pos find od at=100.9n
@@ -72,13 +89,81 @@ proc wholecircuit::gain {vdd temp code name} {
 
 # binary search at 1.8 V and 25 C of the run's process corner, ending on the nearer code
 proc wholecircuit::trimmed_code {} {
-    set result [measure::search_code {wholecircuit::search_gain} 3.0 0 31]
+    search_open
+    if {[catch {measure::search_code {wholecircuit::search_gain} 3.0 0 31} result options]} {
+        catch {search_close}
+        return -options $options $result
+    }
+    search_close
     foreach pair [dict get $result trials] {
         puts stderr "search: code [lindex $pair 0] gain [lindex $pair 1]"
     }
     return [dict get $result code]
 }
 
+# The search runs as one transient. Each probe sets the code on the control
+# sources 1 ns after the rising edge, while the previous sample is held and the
+# ramps are in reset, then takes a cycle of warm-up at +35 mV and one sample at
+# +35 mV and one at -35 mV, as a fresh held run does.
+proc wholecircuit::search_open {} {
+    variable search_session
+    variable search_probes
+    variable probe_ns
+    variable probe_limit
+    variable search_folder
+    set folder [folder search]
+    set search_folder $folder
+    set body "vres res 0 pulse(35m -35m 100n 200p 200p 49.8n ${probe_ns}n)"
+    set deck [deck $folder search 1.8 25 "code=0 half=0 calen=0 calneg=0 vcal=60m" $body]
+    set search_session [measure::session_open $folder $deck [expr {300 * $probe_limit}]]
+    set search_probes 0
+    measure::session_send $search_session \
+        "set num_threads=1\nsave v(out_p) v(out_n) v(in_p) v(in_n)"
+}
+
 proc wholecircuit::search_gain {code} {
-    return [gain 1.8 25 $code search_$code]
+    variable search_session
+    variable search_probes
+    variable probe_ns
+    variable probe_limit
+    if {$search_probes >= $probe_limit} {
+        error "search needs more than $probe_limit probes"
+    }
+    set code [measure::integer $code code]
+    set base [expr {$probe_ns * $search_probes}]
+    set end [expr {$base + $probe_ns + 1}]
+
+    set commands {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alter vc$bit = [expr {1.8 * (($code >> $bit) & 1)}]"
+    }
+    if {$search_probes == 0} {
+        set stop [expr {$probe_ns * ($probe_limit + 1)}]
+        lappend commands "stop when time > ${end}n" "tran 0.1n ${stop}n 0 1n"
+    } else {
+        lappend commands "delete all" "stop when time > ${end}n" "resume"
+    }
+    measure::session_send $search_session [join $commands \n]
+    incr search_probes
+
+    set measures [list \
+        "let od = v(out_p) - v(out_n)" \
+        "let id = v(in_p) - v(in_n)" \
+        "meas tran out_pos find od at=[expr {$base + 100.9}]n" \
+        "meas tran out_neg find od at=[expr {$base + 150.9}]n" \
+        "meas tran in_pos find id at=[expr {$base + 75}]n" \
+        "meas tran in_neg find id at=[expr {$base + 125}]n"]
+    set figures [measure::figures [measure::session_send $search_session [join $measures \n]]]
+    return [held_gain $figures]
+}
+
+proc wholecircuit::search_close {} {
+    variable search_session
+    variable search_folder
+    set session $search_session
+    set search_session ""
+    set log [measure::session_close $session]
+    set file [open [file join $search_folder run.log] w]
+    puts -nonewline $file $log
+    close $file
 }
