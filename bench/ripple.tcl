@@ -26,11 +26,17 @@ proc at {time value} {
     global points
     lappend points [format %.5e [expr {$time * 1e-9}]] $value
 }
-set points [list 0 0]
-set start [expr {5 * $period}]
+
+# flat through the quiet samples, then a half step to the first level, 5 ns after
+# the fifth rising edge so that the fourth quiet sample is taken on a flat supply
+set start [expr {5 * $period + 5}]
 set end [expr {69 * $period}]
+set points {}
+at 0 0
+at $start 0
+at [expr {$start + 1}] [level -1]
 set sign 1
-for {set edge $start} {$edge < $end} {set edge [expr {$edge + $ripple_period / 2}]} {
+for {set edge [expr {$start + $ripple_period / 2}]} {$edge < $end} {set edge [expr {$edge + $ripple_period / 2}]} {
     at $edge [level [expr {-$sign}]]
     at [expr {$edge + 1}] [level $sign]
     set sign [expr {-$sign}]
@@ -63,7 +69,7 @@ set last $cycle
 # 4 quiet samples, 64 rippled ones, then the single edges
 set body "vres res 0 70m\n.control\nset num_threads=1\nsave v(out_p) v(out_n)\n"
 append body "alter @vripple\[pwl\] = \[ [join $points] \]\n"
-append body "tran 0.1n [expr {($last + 1) * $period + 1}]n\nlet od = v(out_p) - v(out_n)\n"
+append body "tran 0.1n [expr {($last + 1) * $period + 1}]n 0 1n\nlet od = v(out_p) - v(out_n)\n"
 set names {}
 for {set k 1} {$k < $last} {incr k} {
     set name [format sample%02d $k]
