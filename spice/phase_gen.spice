@@ -100,9 +100,11 @@ xr8 ampr1 ampr vdd vss phase_gen_inv wn=2 wp=4
 xr9 ampr ampr_b vdd vss phase_gen_inv wn=2 wp=4
 
 * trim only: hold and strobe 2 ns after stop
+* The strobe delay starts from hld rather than stop, so its nine stages rest
+* outside the trim instead of toggling every cycle.
 xh1 qtb cal_en_b hld vdd vss phase_gen_nor2
 xh2 hld hld_b vdd vss phase_gen_inv
-xc1 qt c1 vdd vss phase_gen_dly
+xc1 hld c1 vdd vss phase_gen_dly
 xc2 c1 c2 vdd vss phase_gen_dly
 xc3 c2 c3 vdd vss phase_gen_dly
 xc4 c3 c4 vdd vss phase_gen_dly
