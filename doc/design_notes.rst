@@ -52,8 +52,19 @@ Simulator time step
 -------------------
 
 ngspice takes the transient step given to ``tran`` as its largest step. With 20 ps a 50 ns cycle
-of the whole circuit took 12 s. With 0.1 ns the gain moved by 0.15% and a cycle takes about 5 s,
-with 0.25 ns it moved by 0.3% and with 0.5 ns by 2.7%. All whole-circuit benches use 0.1 ns.
+of the whole circuit took 12 s, so the first benches bounded the step at 0.1 ns and kept the
+default truncation error (trtol=7, reltol=1e-3). Against a reference run with reltol=3e-5 and a
+0.05 ns bound, that setting put single held samples up to 0.36 mV input-referred off and moved
+the code-16 gain by 0.3% (a 17-cycle copy of the ripple deck at slow, code 9, seed 1, and the
+``function`` deck at typical and slow, schematic). Such errors are a third of the ripple limit.
+
+Every whole-circuit deck now sets trtol=1 in bench/harness.spice and bounds the step at 1 ns.
+Held samples then stay within 0.05 mV input-referred of the reference and the gain within 0.02%,
+for about the same number of Newton iterations (1700 a cycle at slow). Looser settings were
+tried on the same deck and rejected: trtol of 1.5 to 3, a larger chgtol, gear integration, a
+smaller xmu and device bypass saved up to 70% of the iterations but moved single samples by 0.1
+to 6 mV, because a detector trip or a latch decision then lands in a different step.
+
 A first transient also stopped at 4 ns with "timestep too small" on a node held only through
 off switches and capacitors, and ``rshunt=1e12`` (a 1 Tohm path to ground on every node) cured
 it without changing any figure by more than 20 uV.
@@ -139,21 +150,63 @@ ngspice prints a ``meas`` result once in its own format and once more through ``
 different number of digits. The figure reader compared the two as text and stopped the first
 trimmed-gain run with a conflict. It now compares numbers, and tests/measure.test holds the case.
 
+Residue sources in the harness
+------------------------------
+
+The harness made the residue with two E sources written as expressions of ``v(res)``. Under the
+start-up file that signoff gives ngspice (``ngbehavior=hsa``) these cost as much as a sixth of a
+whole-circuit run: the 17-cycle ripple copy took 78 s with them and 67 s with linear controlled
+sources around a 0.9 V source, at the same iterations and the same inputs. The harness now uses
+the linear form.
+
+Comparator strobe delay switching in every cycle
+------------------------------------------------
+
+The nine delay stages of the comparator strobe ran from the stop latch, so they switched twice
+in every cycle although the strobe is used only in the trim. In the 17-cycle ripple copy they
+took 7% of the Newton iterations and 12% of the time, and they drew switching current. The chain
+now starts from ``hld``, which stays low outside the trim, so the strobe still comes about 2 ns
+after stop in the trim, one gate later than before. The supply current fell from 100.6 uA to
+98.5 uA and the trim rows are unchanged (``power`` and ``trim`` benches in the signoff run
+below, schematic).
+
+Quiet ripple samples on a moving supply
+---------------------------------------
+
+The ripple source was a PWL that started at (0, 0) and reached its first level of -25 mV at
+250 ns, so ngspice ramped the supply through the four quiet samples, and the fourth followed the
+first edge. In the 17-cycle copy the fourth quiet sample came out 4 mV above the first three at
+the output. The supply is now held flat until 5 ns after the fifth rising edge, after the fourth
+quiet sample has been taken, and steps by half the ripple to its first level there.
+
 Simulation time
 ---------------
 
-A 50 ns cycle of the whole circuit takes about 6 s of one core at a 0.1 ns largest step (the
-``function`` bench's four cycles take 27 s with the model load), and 8 to 11 s in the trim bench,
-where ngspice tightens the truncation error once the logic bridges are in the deck.
+The trim searches of the ``gain``, ``thd`` and ``ripple`` benches first ran every probe as its
+own ngspice run, which spent about 8 s loading models and expanding the netlist before its
+three cycles. The search now keeps one ngspice in pipe mode and runs as one transient. Each probe
+sets the code on the control sources 1 ns after a rising edge, while the previous sample is
+held, and takes a warm-up cycle at +35 mV, one sample at +35 mV and one at -35 mV, as a fresh
+run does. At typical, code 13 gave 3.00511 in the search and 3.00478 in a fresh run (``gain``
+bench, typical, 1.8 V, 25 C, schematic).
+
+Alone, a cycle of the whole circuit costs about 4 s at a 1 ns step bound (the ``function``
+bench's four cycles take 17 s with the model load, and the 78 cycles of a ripple record take
+335 s at slow), and the trim bench's cycles with the cosimulated FSM about 5 s. On 8 cores under
+the whole signoff load a cycle costs 5.6 to 6.3 s.
 
 CI duration
 -----------
 
-On 8 cores the whole of ``.ci/run`` takes about 28 minutes, of which ``signoff run`` spends 1434 s
-in its spec check (attempt 2, schematic). The longest single runs
-are a ripple run (11.7 minutes), a THD run (9.5 minutes) and a trim run (7.2 minutes), all under
-full load and all over the plan's 6-minute budget a run. The 27 trimmed-gain runs, each with its
-own search, take about 3.3 minutes each.
+``signoff run signoff/nastrel.toml`` on this tree took 18.9 minutes on 8 cores and 137
+CPU-minutes, with the benches above (attempt 2 of the run time, schematic). The longest runs
+were the ripple runs (508 to 594 s: a search of 15 cycles, a quiet run of 3 and a record of 77),
+the THD runs (429 to 432 s: a search of 15 cycles and a record of 65), the trim runs (262 to
+270 s) and the trimmed-gain runs (up to 128 s each). The ripple and THD runs are still over the
+plan's 6 minutes a run. Their records are fixed by the specification and the plan, and at 1700
+iterations a cycle they need about 40% and 20% less time a cycle to fit, which the settings
+above could not give without moving samples by more than the ripple limit allows. The first
+attempt's runs took 7 to 12 minutes, with 28 minutes for the whole of ``.ci/run``.
 
 Rows still missed
 -----------------
@@ -189,3 +242,11 @@ adds the common-mode compensation and the 1.45 times higher bias current, also r
      - 3.4 to 4.5 mV
      - the starved first stage recovers slowly from the threshold kick, and the delay scales
        with absolute temperature; a second auto-zeroed stage is the planned fix
+
+The circuit of attempt 2 was run whole once more with the benches changed as described above
+(quiet ripple samples on a flat supply, trtol=1 with a 1 ns step bound, the comparator strobe
+delay gated). This is no new attempt on these rows, because the core, replica and detector are
+unchanged. gain_trimmed gave 2.845 at typical, 1.7 V, -20 C and 2.847 at slow, 1.8 V, -20 C, the
+other 25 points 2.924 to 3.075. THD gave -36.4 dBc at slow, -60.4 dBc at typical and -63.2 dBc at
+fast. ripple_error gave 2.51 to 2.84 mV and the trip drift 3.37 to 4.45 mV (the signoff run in
+the CI duration note, schematic).
