@@ -203,10 +203,13 @@ CPU-minutes, with the benches above (attempt 2 of the run time, schematic). The 
 were the ripple runs (508 to 594 s: a search of 15 cycles, a quiet run of 3 and a record of 77),
 the THD runs (429 to 432 s: a search of 15 cycles and a record of 65), the trim runs (262 to
 270 s) and the trimmed-gain runs (up to 128 s each). The ripple and THD runs are still over the
-plan's 6 minutes a run. Their records are fixed by the specification and the plan, and at 1700
-iterations a cycle they need about 40% and 20% less time a cycle to fit, which the settings
-above could not give without moving samples by more than the ripple limit allows. The first
-attempt's runs took 7 to 12 minutes, with 28 minutes for the whole of ``.ci/run``.
+plan's 6 minutes a run. ``.ci/run`` on a clean clone of the same tree then took 20.8 minutes and
+146 CPU-minutes, with the same figure in every row. Its ripple runs took 559 to 637 s, its THD
+runs 528 to 545 s, its trim runs 282 to 298 s and its trimmed-gain runs up to 143 s, so a cycle
+cost up to 7 s there. The records of the ripple and THD runs are fixed by the specification and
+the plan, and at 1700 iterations a cycle they need 40% to 45% less time a cycle to fit, which the
+settings above could not give without moving samples by more than the ripple limit allows. The
+first attempt's runs took 7 to 12 minutes, with 28 minutes for the whole of ``.ci/run``.
 
 Rows still missed
 -----------------

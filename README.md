@@ -96,8 +96,9 @@ signoff/nastrel.limits.toml.
 
 The project's own rows (sampler, comparator and V2T block benches) are in signoff/nastrel.toml.
 All of them are met except the detector's trip drift over temperature (3.4 to 4.5 mV against
-1.4 mV). The same run took 18.9 minutes and 137 CPU-minutes. Its ripple and THD runs took 7 to
-10 minutes each, over the 6 minutes a run that the plan allows. Rows not met and parts not built
+1.4 mV). The same run took 18.9 minutes and 137 CPU-minutes, and `.ci/run` on a clean clone
+20.8 minutes and 146 CPU-minutes with the same figures. In the two, the ripple and THD runs took
+7 to 11 minutes each, over the 6 minutes a run that the plan allows. Rows not met and parts not built
 are listed with their reasons in signoff/pending, and doc/design_notes.rst records the design
 failures met so far. doc/function_tt.png shows the phases, the replica's ramps and the outputs of
 the `function` bench at typical; it is written by doc/waveforms.tcl (which needs gnuplot).
