@@ -3,7 +3,7 @@
 * c0..c4, ch, cal_en and cal_neg, from bench/controls.spice or from the trim logic
 
 * Tighter truncation error than the default, with the step bounded at 1 ns,
-* holds the held outputs within 0.05 mV of a 0.05 ns, reltol=3e-5 run.
+* holds the held outputs within 0.05 mV input-referred of a 0.05 ns, reltol=3e-5 run.
 .option trtol=1
 
 * supply with a series ripple source, reference and clock
