@@ -101,4 +101,6 @@ All of them are met except the detector's trip drift over temperature (3.4 to 4.
 7 to 11 minutes each, over the 6 minutes a run that the plan allows. Rows not met and parts not built
 are listed with their reasons in signoff/pending, and doc/design_notes.rst records the design
 failures met so far. doc/function_tt.png shows the phases, the replica's ramps and the outputs of
-the `function` bench at typical; it is written by doc/waveforms.tcl (which needs gnuplot).
+the `function` bench at typical (schematic), from the run before the comparator strobe change and
+the 1 ns step bound, whose gain was 3.074; it is written by doc/waveforms.tcl (which needs gnuplot,
+not installed on this machine, so the picture was not made again).
