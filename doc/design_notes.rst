@@ -156,28 +156,28 @@ Residue sources in the harness
 The harness made the residue with two E sources written as expressions of ``v(res)``. Under the
 start-up file that signoff gives ngspice (``ngbehavior=hsa``) these cost as much as a sixth of a
 whole-circuit run: the 17-cycle ripple copy (schematic) took 78 s with them and 67 s with linear
-controlled sources around a 0.9 V source, at the same iterations and the same inputs. The harness now uses
-the linear form.
+controlled sources around a 0.9 V source, at the same iterations and the same inputs. The harness
+now uses the linear form.
 
 Comparator strobe delay switching in every cycle
 ------------------------------------------------
 
-The nine delay stages of the comparator strobe ran from the stop latch, so they switched twice
-in every cycle although the strobe is used only in the trim. In the 17-cycle ripple copy
-(schematic) they took 7% of the Newton iterations and 12% of the time, and they drew switching current. The chain
-now starts from ``hld``, which stays low outside the trim, so the strobe still comes about 2 ns
-after stop in the trim, one gate later than before. The supply current fell from 100.6 uA to
-98.5 uA and the trim rows are unchanged (``power`` and ``trim`` benches in the signoff run
-below, schematic).
+The nine delay stages of the comparator strobe ran from the stop latch, so they switched twice in
+every cycle although the strobe is used only in the trim. In the 17-cycle ripple copy (schematic)
+they took 7% of the Newton iterations and 12% of the time, and they drew switching current. The
+chain now starts from ``hld``, which stays low outside the trim, so the strobe still comes about 2
+ns after stop in the trim, one gate later than before. The supply current fell from 100.6 uA to 98.5
+uA and the trim rows are unchanged (``power`` and ``trim`` benches in the signoff run below,
+schematic).
 
 Quiet ripple samples on a moving supply
 ---------------------------------------
 
-The ripple source was a PWL that started at (0, 0) and reached its first level of -25 mV at
-250 ns, so ngspice ramped the supply through the four quiet samples, and the fourth followed the
-first edge. In the 17-cycle copy (schematic) the fourth quiet sample came out 4 mV above the first three
-at the output. The supply is now held flat until 5 ns after the fifth rising edge, after the fourth
-quiet sample has been taken, and steps by half the ripple to its first level there.
+The ripple source was a PWL that started at (0, 0) and reached its first level of -25 mV at 250 ns,
+so ngspice ramped the supply through the four quiet samples, and the fourth followed the first edge.
+In the 17-cycle copy (schematic) the fourth quiet sample came out 4 mV above the first three at the
+output. The supply is now held flat until 5 ns after the fifth rising edge, after the fourth quiet
+sample has been taken, and steps by half the ripple to its first level there.
 
 Simulation time
 ---------------
@@ -197,9 +197,9 @@ were stepped over (in an RC test deck the source read 0.24 V halfway through a 1
 and the session was kept to the search.
 
 Alone, a cycle of the whole circuit (schematic) costs about 4 s at a 1 ns step bound (the
-``function`` bench's four cycles take 17 s with the model load, and the 78 cycles of a ripple record take
-335 s at slow), and the trim bench's cycles with the cosimulated FSM about 5 s. On 8 cores under
-the whole signoff load a cycle costs 5.6 to 6.3 s.
+``function`` bench's four cycles take 17 s with the model load, and the 78 cycles of a ripple record
+take 335 s at slow), and the trim bench's cycles with the cosimulated FSM about 5 s. On 8 cores
+under the whole signoff load a cycle costs 5.6 to 6.3 s.
 
 CI duration
 -----------
