@@ -9,7 +9,7 @@ xoffp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xoffi ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbn, a copy of the core nmos at iref
-xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.6 ps=42.6
+xn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vbp, a copy of the core pmos at 0.7 iref
@@ -18,7 +18,7 @@ xp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * detector bias, 0.4 iref into a copy of the starved pmos
-xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=19 ps=19
 xp1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -25,7 +25,13 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_gen_dly
 
-.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b hld hld_b cmp_clk cal_neg_b vdd vss
+* slow stage for the detector release, about 1 ns
+.subckt phase_gen_lag a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends phase_gen_lag
+
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b thr thr_b hld hld_b cmp_clk cal_neg_b vdd vss
 
 * clock held high in power-down
 xck0 clk pd ckb vdd vss phase_gen_nor2
@@ -67,6 +73,15 @@ xa4 a3 a4 vdd vss phase_gen_dly
 xa9 ck a4 sh0 vdd vss phase_gen_nor2
 xa10 sh0 sh_b vdd vss phase_gen_inv wn=2 wp=4
 xa11 sh_b sh vdd vss phase_gen_inv wn=2 wp=4
+
+* Detector release and thresholds about 2 ns after the amplify edge, once the replica's
+* start transient has passed, so the stored trip points do not hold it. Cleared with sh.
+xd1 sh d1 vdd vss phase_gen_lag
+xd2 d1 d2 vdd vss phase_gen_lag
+xd3 d2 d2_b vdd vss phase_gen_inv
+xd4 sh_b d2_b thr0 vdd vss phase_gen_nor2
+xd5 thr0 thr_b vdd vss phase_gen_inv wn=0.84 wp=1.68
+xd6 thr_b thr vdd vss phase_gen_inv wn=0.84 wp=1.68
 
 * output reset starts 2 ns after the rising clock
 xo1 a4 o1 vdd vss phase_gen_dly
