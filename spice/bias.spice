@@ -17,8 +17,8 @@ xn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.1 as=6.1 pd=42.6 ps=
 xp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* detector bias, 0.4 iref into a copy of the starved pmos
-xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=19 ps=19
+* detector bias, 0.4 iref into a copy of the comparator tails
+xn2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.86 as=1.86 pd=13.4 ps=13.4
 xp1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbi ibias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
