@@ -508,3 +508,71 @@ proc measure::peak_error {rippled quiet gain} {
     }
     return [expr {$peak / $gain}]
 }
+
+# held output linearity and memory
+
+proc measure::input_referred {output gain} {
+    set output [number $output output]
+    set gain [number $gain gain]
+    if {$gain <= 0} {
+        error "gain must be positive, got $gain"
+    }
+    return [expr {$output / $gain}]
+}
+
+proc measure::linearity {large small} {
+    set large [number $large "gain at the larger input"]
+    set small [number $small "gain at the smaller input"]
+    if {$large <= 0 || $small <= 0} {
+        error "gains must be positive, got $large and $small"
+    }
+    return [expr {$large / $small - 1.0}]
+}
+
+# output for one input after a positive sample less the output after a negative one
+proc measure::memory {after_positive after_negative gain} {
+    set after_positive [number $after_positive "output after the positive sample"]
+    set after_negative [number $after_negative "output after the negative sample"]
+    return [input_referred [expr {$after_positive - $after_negative}] $gain]
+}
+
+# supply step against a steady copy
+
+proc measure::worst_difference {pairs} {
+    if {[catch {llength $pairs} count]} {
+        error "pairs is not a list: $count"
+    }
+    if {$count == 0} {
+        error "pairs is empty"
+    }
+    set worst ""
+    set index 0
+    foreach pair $pairs {
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "pair $index is not a value and its reference: \"$pair\""
+        }
+        set value [number [lindex $pair 0] "pair $index value"]
+        set reference [number [lindex $pair 1] "pair $index reference"]
+        set difference [expr {$value - $reference}]
+        if {$worst eq "" || abs($difference) > abs([dict get $worst difference])} {
+            set worst [dict create index $index difference $difference]
+        }
+        incr index
+    }
+    return $worst
+}
+
+# time of an event after the clock edge of its own cycle
+proc measure::delay_after {edge time period} {
+    set edge [number $edge "edge time"]
+    set time [number $time "event time"]
+    set period [number $period period]
+    if {$period <= 0} {
+        error "period must be positive, got $period"
+    }
+    set delay [expr {$time - $edge}]
+    if {$delay <= 0 || $delay >= $period} {
+        error "event at $time does not fall within the period of $period after the edge at $edge"
+    }
+    return $delay
+}

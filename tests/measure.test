@@ -423,4 +423,152 @@ test peak-empty-quiet {} -body {
     measure::peak_error {0.2130} {} 3.0
 } -returnCodes error -result {quiet samples is empty}
 
+# held output linearity and memory
+
+test input-referred {} -body {
+    measure::input_referred 0.0009 3.0
+} -match within -result {0.0003 1e-12}
+
+test input-referred-zero-gain {} -body {
+    measure::input_referred 0.0009 0
+} -returnCodes error -match glob -result {gain must be positive*}
+
+test input-referred-garbled {} -body {
+    measure::input_referred 0.9m 3.0
+} -returnCodes error -match glob -result {output is not a number*}
+
+test linearity-expanding {} -body {
+    measure::linearity 3.009 3.0
+} -match within -result {0.003 1e-9}
+
+test linearity-compressing {} -body {
+    measure::linearity 3.0 3.009
+} -match within -result {-0.0029910 1e-7}
+
+test linearity-held-gains {} -body {
+    measure::linearity [measure::held_gain 0.07 0.2135 -0.07 -0.2107] [measure::held_gain 0.035 0.106 -0.035 -0.104]
+} -match within -result {0.01 1e-9}
+
+test linearity-negative-gain {} -body {
+    measure::linearity -3.0 3.0
+} -returnCodes error -match glob -result {gains must be positive*}
+
+test linearity-missing {} -body {
+    measure::linearity "" 3.0
+} -returnCodes error -match glob -result {gain at the larger input is not a number*}
+
+test memory-known {} -body {
+    measure::memory 0.0012 0.0009 3.0
+} -match within -result {0.0001 1e-12}
+
+test memory-swapped {} -body {
+    measure::memory 0.0009 0.0012 3.0
+} -match within -result {-0.0001 1e-12}
+
+test memory-garbled {} -body {
+    measure::memory 0.0012 x 3.0
+} -returnCodes error -match glob -result {output after the negative sample is not a number*}
+
+test memory-zero-gain {} -body {
+    measure::memory 0.0012 0.0009 0
+} -returnCodes error -match glob -result {gain must be positive*}
+
+# supply step against a steady copy
+
+test worst-first {} -body {
+    set worst [measure::worst_difference {{0.2115 0.2100} {0.2104 0.2100} {0.2090 0.2095}}]
+    format "%d %.6f" [dict get $worst index] [dict get $worst difference]
+} -result {0 0.001500}
+
+test worst-last-negative {} -body {
+    set worst [measure::worst_difference {{0.2104 0.2100} {0.2090 0.2095} {0.2080 0.2100}}]
+    format "%d %.6f" [dict get $worst index] [dict get $worst difference]
+} -result {2 -0.002000}
+
+test worst-own-reference {} -body {
+    set worst [measure::worst_difference {{0.2104 0.2100} {0.2130 0.2140}}]
+    format "%d %.6f" [dict get $worst index] [dict get $worst difference]
+} -result {1 -0.001000}
+
+test worst-empty {} -body {
+    measure::worst_difference {}
+} -returnCodes error -result {pairs is empty}
+
+test worst-single-value {} -body {
+    measure::worst_difference {{0.2104 0.2100} 0.2090}
+} -returnCodes error -match glob -result {pair 1 is not a value and its reference*}
+
+test worst-garbled {} -body {
+    measure::worst_difference {{0.2104 0.2100} {0.2090 nan}}
+} -returnCodes error -match glob -result {pair 1 reference is not a number*}
+
+test delay-after-edge {} -body {
+    measure::delay_after 50.05e-9 94.2e-9 50e-9
+} -match within -result {44.15e-9 1e-15}
+
+test delay-before-edge {} -body {
+    measure::delay_after 50.05e-9 44.2e-9 50e-9
+} -returnCodes error -match glob -result {event at * does not fall within the period*}
+
+test delay-next-cycle {} -body {
+    measure::delay_after 50.05e-9 144.2e-9 50e-9
+} -returnCodes error -match glob -result {event at * does not fall within the period*}
+
+test delay-missing {} -body {
+    measure::delay_after 50.05e-9 {} 50e-9
+} -returnCodes error -match glob -result {event time is not a number*}
+
+# bench read-outs from a simulator log
+
+set readouts [file join $root build tests readout-[pid]]
+file delete -force $readouts
+
+proc readout {script log {changes {}}} {
+    set folder [file join $::readouts [incr ::readout_runs]]
+    file mkdir $folder
+    set channel [open [file join $::root tests cases $log]]
+    set text [string map $changes [read $channel]]
+    close $channel
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $::root
+    try {
+        set output [exec env SIGNOFF_DIR=$folder [info nameofexecutable] [file join bench $script] 2>@1]
+    } finally {
+        cd $here
+    }
+    return [measure::figures $output]
+}
+set readout_runs 0
+
+test held-readout {} -body {
+    set figures [readout held.tcl held_run.log]
+    lmap name {gain_70 gain_35 linearity_pct memory_signed_mv memory_mv} {measure::figure $figures $name}
+} -result {3.03 3.0 1.0 0.1 0.1}
+
+test held-readout-swapped {} -body {
+    set figures [readout held.tcl held_run.log {out_after_pos out_after_neg out_after_neg out_after_pos}]
+    lmap name {memory_signed_mv memory_mv} {measure::figure $figures $name}
+} -result {-0.1 0.1}
+
+test held-readout-missing {} -body {
+    readout held.tcl held_run.log {in_neg35 in_neg34}
+} -returnCodes error -match glob -result {*figure in_neg35 is missing*}
+
+test stop-readout {} -body {
+    measure::figure [readout stop_time.tcl stop_time_run.log] stop_ns
+} -result 44.15
+
+test stop-readout-next-cycle {} -body {
+    readout stop_time.tcl stop_time_run.log {9.420000e-08 1.442000e-07}
+} -returnCodes error -match glob -result {*does not fall within the period*}
+
+test stop-readout-garbled {} -body {
+    readout stop_time.tcl stop_time_run.log {9.420000e-08 nan}
+} -returnCodes error -match glob -result {*figure stop is not a number*}
+
+file delete -force $readouts
+
 cleanupTests
