@@ -28,5 +28,8 @@ xvs1 vt pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xvd1 vcm vcm vt vt sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvd2 vb vb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvs2 vb pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Half of the vcm capacitance goes to vdd, so that a supply step moves vcm by half of it at
+* once, as the diode divider does in the steady state, instead of through the diodes' slow recovery.
+xcvm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvmd vcm vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends bias

@@ -1,6 +1,6 @@
 * one detector pair: an auto-zeroed, current-starved inverter on each ramp and a
 * comparator that fires when the two inverter outputs cross
-.subckt v2t_detector ramp_p ramp_n ta tb thr thr_b ibias vbn out_b vdd vss wt=1 wd=1
+.subckt v2t_detector ramp_p ramp_n ta tb thr thr_b ibias out_b vdd vss wt=1 wd=1
 
 * ramp p, threshold pulled down by ta
 xccp ramp_p xp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
@@ -41,7 +41,7 @@ xb2n out_b w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xb2p out_b w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends v2t_detector
 
-.subckt v2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias vbn stop_b start_b vdd vss
+.subckt v2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss
 
 * fixed ramp capacitors
 xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -90,6 +90,6 @@ xtlb tb vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Start and stop pairs are the same circuit, so their delays cancel. Each pair's
 * threshold and balance capacitors add up to the same total on every input.
-xstart ramp_p ramp_n ta tb thr thr_b ibias vbn start_b vdd vss v2t_detector wt=1 wd=2.33
-xstop ramp_p ramp_n ta tb thr thr_b ibias vbn stop_b vdd vss v2t_detector wt=2.33 wd=1
+xstart ramp_p ramp_n ta tb thr thr_b ibias start_b vdd vss v2t_detector wt=1 wd=2.33
+xstop ramp_p ramp_n ta tb thr thr_b ibias stop_b vdd vss v2t_detector wt=2.33 wd=1
 .ends v2t
