@@ -3,17 +3,17 @@
 .subckt v2t_detector ramp_p ramp_n ta tb thr thr_b ibias out_b vdd vss wt=1 wd=1
 
 * ramp p, threshold pulled down by ta
-xccp ramp_p xp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xccp ramp_p xp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xctp ta xp sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 xcdp xp vss sky130_fd_pr__cap_mim_m3_1 w={wd} l={wd}
 xazp xp thr_b yp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt, the trip point sits near 0.85 V at the slow corner
 xdzp xp thr xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-width dummy takes back the switch's charge
-xm1p yp xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain of about 9 against the diode below
+xm1p yp xp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gain of about 4 against the diode below
 xdp yp yp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ keeps the output linear over the common-mode errors of the ramps
 xm2p yp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the bias diode's current
 
 * ramp n, threshold pushed up by tb
-xccn ramp_n xn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xccn ramp_n xn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xctn tb xn sky130_fd_pr__cap_mim_m3_1 w={wt} l={wt}
 xcdn xn vss sky130_fd_pr__cap_mim_m3_1 w={wd} l={wd}
 xazn xn thr_b yn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -43,18 +43,18 @@ xb2p out_b w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 
 .subckt v2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss
 
-* fixed ramp capacitors
-xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcln ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* fixed ramp capacitors, with the bank about three times the replica's own output load
+xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+xcln ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
-* trim bank p, one 2.6 fF unit a code step, the half step from two units in series
-xbhp ramp_p bmp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbmp bmp bhp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xb0p ramp_p b0p sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xb1p ramp_p b1p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xb2p ramp_p b2p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xb3p ramp_p b3p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xb4p ramp_p b4p sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+* trim bank p, one 8 fF unit a code step, the half step from two units in series
+xbhp ramp_p bmp sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xbmp bmp bhp sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xb0p ramp_p b0p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xb1p ramp_p b1p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xb2p ramp_p b2p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xb3p ramp_p b3p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xb4p ramp_p b4p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xshp bhp ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs0p b0p c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1p b1p c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,13 +63,13 @@ xs3p b3p c3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9
 xs4p b4p c4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * trim bank n
-xbhn ramp_n bmn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbmn bmn bhn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xb0n ramp_n b0n sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xb1n ramp_n b1n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xb2n ramp_n b2n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xb3n ramp_n b3n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xb4n ramp_n b4n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xbhn ramp_n bmn sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xbmn bmn bhn sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xb0n ramp_n b0n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xb1n ramp_n b1n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2
+xb2n ramp_n b2n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4
+xb3n ramp_n b3n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8
+xb4n ramp_n b4n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16
 xshn bhn ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs0n b0n c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1n b1n c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -90,6 +90,6 @@ xtlb tb vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Start and stop pairs are the same circuit, so their delays cancel. Each pair's
 * threshold and balance capacitors add up to the same total on every input.
-xstart ramp_p ramp_n ta tb thr thr_b ibias start_b vdd vss v2t_detector wt=1 wd=2.33
-xstop ramp_p ramp_n ta tb thr thr_b ibias stop_b vdd vss v2t_detector wt=2.33 wd=1
+xstart ramp_p ramp_n ta tb thr thr_b ibias start_b vdd vss v2t_detector wt=1 wd=2.46
+xstop ramp_p ramp_n ta tb thr thr_b ibias stop_b vdd vss v2t_detector wt=2.46 wd=1
 .ends v2t
