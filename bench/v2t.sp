@@ -19,11 +19,16 @@ xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps
 xpb y b m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends nor2
 
-* phase sources, rst 0.3 to 25.3 ns, sh 26.0 ns and thr 28.0 ns at typical
+* long-channel stage as in the phase generator's detector release
+.subckt lag a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends lag
+
+* phase sources, rst 0.3 to 25.3 ns and sh 26.0 ns at typical
 * The clock starts high, so the operating point is taken in reset and the bias starts settled.
 vck ck 0 pulse({vdd} 0 25.08n 0.1n 0.1n 24.9n 50n)
 vsh_in sh_in 0 pulse({vdd} 0 25.68n 0.1n 0.1n 24.42n 50n)
-vthr_in thr_in 0 pulse({vdd} 0 27.72n 0.1n 0.1n 22.38n 50n)
 
 * phase drivers, sized as in the phase generator
 xr1 ck r1 vdd vss inverter wn=0.84 wp=1.68
@@ -32,9 +37,14 @@ xr3 rst rst_b vdd vss inverter wn=2 wp=4
 xs1 sh_in sh0 vdd vss inverter
 xs2 sh0 sh_b vdd vss inverter wn=2 wp=4
 xs3 sh_b sh vdd vss inverter wn=2 wp=4
-xt1 thr_in thr0 vdd vss inverter
-xt2 thr0 thr_b vdd vss inverter wn=0.84 wp=1.68
-xt3 thr_b thr vdd vss inverter wn=0.84 wp=1.68
+
+* detector release from sh, about 1.5 ns later, as the phase generator makes it
+xt1 sh t1 vdd vss lag
+xt2 t1 t2 vdd vss lag
+xt3 t2 t2_b vdd vss inverter
+xt4 sh_b t2_b thr0 vdd vss nor2
+xt5 thr0 thr_b vdd vss inverter wn=0.84 wp=1.68
+xt6 thr_b thr vdd vss inverter wn=0.84 wp=1.68
 
 * replica window from the amplify edge, not cut at stop
 xa1 sh_b vss ampr0 vdd vss nor2
@@ -45,7 +55,7 @@ xa4 ampr ampr_b vdd vss inverter wn=2 wp=4
 * bias, replica and converter at code 16
 xbias iref vss vbn vbp vcm ibias vdd vss bias
 xrep ramp_p ramp_n vbn vbp vcm rst rst_b sh sh_b ampr ampr_b vdd vss replica
-xv2t ramp_p ramp_n vss vss vss vss vdd vss rst rst_b thr thr_b ibias vbn stop_b start_b vdd vss v2t
+xv2t ramp_p ramp_n vss vss vss vss vdd vss rst rst_b thr thr_b ibias stop_b start_b vdd vss v2t
 
 * start and stop latches of the phase generator
 xl1 sh_b start_b start_set vdd vss nor2
@@ -147,17 +157,37 @@ foreach supply 1.7 1.8 1.9
       quit 1
     end
 
-    * ideal crossings (inverter inputs equal) and output edges
+    * Thresholds are referred to the inputs and the ramp as the auto-zero lets go, at
+    * 10% of thr, because the ramps already move while the detectors are auto-zeroed.
+    let low = 0.1*supply_seen
+    let opened = missing
+    meas tran opened when v(thr)=$&low rise=1 from=$&second_cycle
+    if opened > 1e98
+      echo "error: no detector release at $supply V, $celsius C"
+      quit 1
+    end
     let ramp = v(ramp_p) - v(ramp_n)
     let slope = deriv(ramp)
     let start_inputs = v(xv2t.xstart.xp) - v(xv2t.xstart.xn)
     let stop_inputs = v(xv2t.xstop.xp) - v(xv2t.xstop.xn)
+    let start_zero = missing
+    let stop_zero = missing
+    let ramp_zero = missing
+    meas tran start_zero find start_inputs at=$&opened
+    meas tran stop_zero find stop_inputs at=$&opened
+    meas tran ramp_zero find ramp at=$&opened
+    if start_zero + stop_zero + ramp_zero > 1e98
+      echo "error: no input level at the release at $supply V, $celsius C"
+      quit 1
+    end
+
+    * ideal crossings (inputs back at their release difference) and output edges
     let start_cross = missing
     let stop_cross = missing
     let start_fall = missing
     let stop_fall = missing
-    meas tran start_cross when start_inputs=0 rise=1 from=$&released
-    meas tran stop_cross when stop_inputs=0 rise=1 from=$&released
+    meas tran start_cross when start_inputs=$&start_zero rise=1 from=$&released
+    meas tran stop_cross when stop_inputs=$&stop_zero rise=1 from=$&released
     meas tran start_fall when v(start_b)=$&half fall=1 from=$&released
     meas tran stop_fall when v(stop_b)=$&half fall=1 from=$&released
     let times = vector(4)
@@ -205,10 +235,10 @@ foreach supply 1.7 1.8 1.9
     let stop_delay[point] = 1e9*(stop_fall - stop_cross)
     let difference[point] = stop_delay[point] - start_delay[point]
     let ratio[point] = slope_v1/slope_v2
-    let v1[point] = 1e3*ramp_v1
-    let v2[point] = 1e3*ramp_v2
-    let trip_start[point] = 1e3*ramp_start_fall
-    let trip_stop[point] = 1e3*ramp_stop_fall
+    let v1[point] = 1e3*(ramp_v1 - ramp_zero)
+    let v2[point] = 1e3*(ramp_v2 - ramp_zero)
+    let trip_start[point] = 1e3*(ramp_start_fall - ramp_zero)
+    let trip_stop[point] = 1e3*(ramp_stop_fall - ramp_zero)
     let point = point + 1
   end
 end
