@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases against
 the requirements and the plan, and ran nothing. A second review of the plan added cases
-12 to 14. Each row gives the failing case, its severity, the fix taken into the design and the
+12 to 14. The first whole circuit was reviewed from its netlists, benches and waveforms and by
+diagnostic runs in scratch copies, and its findings are cases 15 to 28. Each row gives the failing case, its severity, the fix taken into the design and the
 test or run that covers it in this project.
 
 .. list-table::
@@ -43,7 +44,7 @@ test or run that covers it in this project.
      - high
      - The detector's first stage is current-starved from ``ibias`` and auto-zeroed in reset.
        Its threshold comes from a sampled-supply capacitor pair.
-     - ``v2t`` block bench (trip drift over -20 to 85 C, stop shift for a 50 mV supply step);
+     - ``v2t`` block bench (trip drift over -20 to 85 C); supply_step_stop on the whole circuit;
        gain_trimmed
    * - 5
      - A supply edge between the release of the PMOS bias plates and the release of the
@@ -55,9 +56,10 @@ test or run that covers it in this project.
      - A fixed stop-path delay of 0.3 ns against 8 ns is 1.9% of gain and does not scale with
        temperature as t_opt does.
      - medium
-     - The core's amplify switches close through a copy of the detector and latch path, so only
-       the mismatch of the two paths counts.
-     - gain_trimmed at -20 C and 85 C
+     - The core's amplify switches closed through a copy of the detector and latch path. The
+       second design replaces the copy by two identical detector pairs (finding 18), so the
+       core amplifies from the start pair's edge to the stop pair's edge.
+     - gain_trimmed at -20 C and 85 C; v2t_delay_difference
    * - 7
      - A binary search ends on the code below the crossing, an error of one code, not half.
      - medium
@@ -73,8 +75,9 @@ test or run that covers it in this project.
      - The replica to core current ratio moves by 1.5% of gain over temperature at 3 sigma of a
        2 mV threshold difference, which a gain row without mismatch cannot see.
      - medium
-     - The replica's devices are twice the core's. The first cut gives 1.1 mV (NMOS) and 1.3 mV
-       (PMOS) sigma of threshold difference from the kit's slopes, against the 1 mV planned.
+     - The first cut's replica devices were twice the core's. The second design runs the replica
+       at half the core's current (finding 27), so its devices are half the core's and the
+       threshold difference has about 2.5 mV sigma against the 1 mV planned.
      - not built yet: a make target for gain over temperature with 20 seeds at typical (listed in
        signoff/pending)
    * - 10
@@ -112,3 +115,94 @@ test or run that covers it in this project.
      - The ripple bench adds cycles with rising and falling edges ending 0, 0.5 and 1 ns before
        stop, and both polarities on the reset release, all in the reported peak.
      - ripple_error
+   * - 15
+     - Regular-threshold amplify switches at mid-supply have a near dead zone at 1.7 V and -20 C
+       (12.8 kohm at 0.85 V, 31.7 kohm at 0.95 V), and the held gain at 70 mV was 7.5% above
+       that at 35 mV.
+     - high
+     - The amplify switches of core and replica are lvt transmission gates (nfet_01v8_lvt with
+       pfet_01v8_lvt of 0.35 um), with less than 30 mV from drain to output.
+     - linearity (slow, fast); thd at slow
+   * - 16
+     - The floating input plates follow the supply: a +50 mV step 3 ns into the window moved
+       them by 12.6 mV and the held output by 1.81 mV input-referred at slow.
+     - high
+     - Every node that floats during amplification must have 50 times more capacitance to quiet
+       nodes than to vdd, or couple equally on both sides of a pair read only differentially.
+     - supply_step_error, supply_step_stop (slow, fast); ripple_error
+   * - 17
+     - The replica's gates took 115.6 mV for its step, twice the core's full scale, and its ramp
+       grew 7% to 9% faster for the full step than for a quarter one at slow.
+     - high
+     - The replica's step is small-signal (30 mV differential at 1.8 V), at half the core's
+       current with large batteries, so its ramp stays near linear.
+     - v2t bench (slope ratio); gain_trimmed at -20 C
+   * - 18
+     - The stop detector read one ramp at 6.1 mV/ns and took 4 to 5 ns, while its block bench
+       drove it at 20 mV/ns and passed. The whole circuit's stop moved by 271 ps for a 50 mV step.
+     - high
+     - Two identical differential detector pairs read the ramp difference. The v2t bench drives
+       them from the real replica, and the stop shift is measured on the whole circuit.
+     - v2t_delay, v2t_delay_difference; supply_step_stop
+   * - 19
+     - The four quiet ripple samples sat on a supply that was still moving.
+     - medium
+     - The supply stays flat until the fourth quiet sample is taken.
+     - ripple_error
+   * - 20
+     - The noise estimate counted only the input plates' kT/C.
+     - medium
+     - Every sampled kT/C, the core's channel noise and the V2T's gain noise are estimated and
+       printed.
+     - noise (stretch)
+   * - 21
+     - The sampler left out its p-well junctions on a leak that the kit's model does not have,
+       and the PMOS pairs' n-well junctions were missing.
+     - medium
+     - The junctions are carried in the schematic as the kit's parasitic diodes.
+     - supply_step_error; ripple_error
+   * - 22
+     - Block benches drove phases from ideal sources and fed the comparator through an ideal
+       switch.
+     - medium
+     - Block benches drive phases through kit inverters, feed inputs through the driving block's
+       impedance and load each block with its next stage.
+     - ``sampler``, ``strongarm`` and ``v2t`` benches
+   * - 23
+     - The held output remembered up to 2.3 mV of the previous sample at slow.
+     - medium
+     - Every floating node must be back within 0.05 mV of its reset value.
+     - memory (slow, fast)
+   * - 24
+     - With the replica's time constant equal to t_opt, the slopes at the two thresholds differ
+       by 3.9 times and the detector delays do not cancel.
+     - high
+     - The replica's time constant is lengthened, and the slope ratio is printed beside the
+       delay difference.
+     - v2t_delay_difference
+   * - 25
+     - On one light single-ended ramp the start crossing was set by start disturbances rather
+       than by the step.
+     - high
+     - Differential detection, with thresholds injected equally and oppositely. The detectors
+       are released about 1.5 ns after the amplify edge, once the replica's start transient has
+       passed.
+     - v2t bench; function at slow and fast
+   * - 26
+     - A supply edge between the thresholds coupled 14 to 40 fF into a 310 fF ramp and moved
+       stop by 0.4 to 1.3 ns.
+     - high
+     - Differential detection and the coupling rule.
+     - supply_step_stop
+   * - 27
+     - A small step on a parasitic-dominated load left the stop threshold near 120 mV a side,
+       with no fixed ramp capacitor, and the replica's offset stays while its step follows the
+       supply.
+     - medium
+     - A fixed ramp capacitor with the bank, and a 0.3% offset term in the gain budget.
+     - gain_trimmed; make mismatch; noise terms
+   * - 28
+     - At ff, 85 C and code 31 stop came at 46.7 to 49 ns, leaving 1 to 3 ns of hold.
+     - high
+     - t_opt of about 8 ns at 25 C, and the latest stop before 45 ns.
+     - stop_latest (slow, fast)
