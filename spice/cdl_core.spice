@@ -6,18 +6,31 @@ xccpp s_p gpp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccnn s_n gnn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xccpn s_n gpn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* bias plates, the vbp gates on lvt because vbp sits mid-supply
-xbnp gnp rst vbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbnn gnn rst vbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbppn gpp rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbppp gpp rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpnn gpn rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpnp gpn rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias plates
+* The input plates track through the coupling capacitors into these switches, so they are sized
+* for the plates' settling in the slow corner as much as for the gates' own reset.
+xbnp gnp rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.7 kohm at vbn in ss, 1.7 V, -20 C
+xbnn gnn rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbppn gpp rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xbppp 0.45 kohm at vbp in ss, 1.7 V, -20 C
+xbppp gpp rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpnn gpn rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpnp gpn rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input-plate short, lvt because it switches at mid-supply, and wide so that
-* the 1 pF plates meet within 0.1 ns at the slow corner
-xshn s_p sh s_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xshp s_p sh_b s_n vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* input-plate short, one half in a tub on each plate
+* Each nfet sits in an isolated p-well, and each tub's deep n-well and n-well ring are tied to
+* that plate as well, so only the nfet gates reach vdd while the plates float. The pfets in the
+* rings turn on with the nfets and take back the charge that they draw from the plates, which
+* would otherwise lift the gates by about 50 mV.
+xsha s_p sh s_n s_p sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with xshb 1 kohm at 0.9 V in ss, 1.7 V, -20 C
+xshb s_n sh s_p s_n sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsha_dummy s_p sh_b s_p s_p sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ leaves a kick of +2.3 mV on the gates at typical
+xshb_dummy s_n sh_b s_n s_n sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xsha_tub vss s_p sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=30
+xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=30
+
+* pmos n-wells to the substrate, about 13 um by 10 um each
+xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
+xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
 
 * input pairs, weak inversion at about 3 uA
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -48,18 +61,23 @@ xcpp dpp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1
 xcpn dpn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * amplify switches, one a device so that nothing conducts in reset
-xanpn dnp amp out_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xanpp dnp amp_b out_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xappn dpp amp out_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xappp dpp amp_b out_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xannn dnn amp out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xannp dnn amp_b out_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xapnn dpn amp out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xapnp dpn amp_b out_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Regular gates at mid-supply have a dead zone at 1.7 V and -20 C, which lets the drains swing
+* and couple back into the floating gates. These lvt gates keep every drain within 30 mV of its
+* output from 1 ns after the amplify edge in every corner.
+xanpn dnp amp out_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xanpp at most 1.6 kohm in ss, 1.7 V, -20 C, against about 16 uA early in the window
+xanpp dnp amp_b out_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.90 as=2.90 pd=20.58 ps=20.58
+xappn dpp amp out_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xappp dpp amp_b out_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.90 as=2.90 pd=20.58 ps=20.58
+xannn dnn amp out_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xannp dnn amp_b out_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.90 as=2.90 pd=20.58 ps=20.58
+xapnn dpn amp out_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xapnp dpn amp_b out_n vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.90 as=2.90 pd=20.58 ps=20.58
 
-* output reset, lvt to stay on at mid-supply in the slow corner
-xropn out_p orst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xropp out_p orst_b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xronn out_n orst vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xronp out_n orst_b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output reset
+* All lvt, because the outputs and the next stage's capacitors come back to vcm from 0.1 V above
+* it, where a regular pfet is nearly off at ss, 1.7 V, -20 C.
+xropn out_p orst vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ with xropp at most 2.7 kohm in ss, 1.7 V, -20 C
+xropp out_p orst_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xronn out_n orst vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xronp out_n orst_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends cdl_core
