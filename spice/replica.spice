@@ -31,6 +31,10 @@ xbppp gpp rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xbpnn gpn rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpnp gpn rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pmos n-wells to the substrate, half the core's
+xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=65 perim=33
+xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=65 perim=33
+
 * pairs, half the core
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
 xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
