@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Design failures met while building the first whole circuit, each with its cause and fix. Figures
-are from the schematic at the typical corner, in runs of the named bench while the circuit was
-being built, unless a note says otherwise.
+Design failures met while building the first whole circuit and its second design, each with its
+cause and fix. Figures are from the schematic at the typical corner, in runs of the named bench
+while the circuit was being built, unless a note says otherwise.
 
 Static current in reset
 -----------------------
@@ -179,6 +179,287 @@ In the 17-cycle copy (schematic) the fourth quiet sample came out 4 mV above the
 output. The supply is now held flat until 5 ns after the fifth rising edge, after the fourth quiet
 sample has been taken, and steps by half the ripple to its first level there.
 
+Second replica and V2T
+----------------------
+
+The second design reads the replica with two identical detector pairs instead of one
+single-ended stop detector and a start copy. Each pair has an auto-zeroed, current-starved
+inverter on each ramp, with its threshold injected from the sampled supply (pulled down by ``ta``
+on the rising ramp, pushed up by ``tb`` on the falling one), and a comparator between the two
+inverter outputs. The core amplifies from the start pair's edge to the stop pair's edge. Four
+failures were met on the way to it, each in scratch copies of the whole circuit at typical,
+1.8 V and 25 C (schematic).
+
+* The first cut released the detectors with the other reset switches. The replica's outputs dip
+  by 25 to 30 mV in common mode in the first 1.5 ns after the amplify edge, which pushed both
+  inverters of a pair the same way, and the pairs fired 3.7 ns (start) and 6 ns (stop) after
+  their ideal crossings. The detectors are now released by ``thr``, two long-channel stages
+  after the amplify edge (1.3 to 1.8 ns over the corners), and the thresholds go in at the same
+  edge. This is the one release that does not come on the reset edge. The window is then the
+  time between two crossings measured from the same point of the ramp.
+* An NMOS input pair in the comparator left its tail at 0.07 V, because the inverters' trip
+  points sit at 0.6 to 0.85 V, and the comparator took 2.5 ns. It now has lvt PMOS inputs.
+* With PMOS inputs the comparator's output rises only to its tail node, 1.0 V at the fast
+  corner, where a plain inverter is at its threshold. At fast the stop pair fired early and the
+  gain at code 16 was 2.44. The first buffer inverter is now skewed to switch near 0.5 V, and the
+  gain at fast came back to 2.98.
+* Four starved inverters and two comparator tails at the bias diode's 5.75 uA raised the supply
+  current to 136 uA. The detector bias is now 4 uA (``power`` bench, typical: 118 uA, and 103 uA
+  with the replica below).
+
+Replica ramp bent by its own output conductance
+-----------------------------------------------
+
+The first replica of the second design ran at twice the core's current with 6.2 pF batteries
+and a 20 mV step. Its ramp difference fell in slope from about 75 mV/ns after the release to 18
+mV/ns at the stop threshold, a ratio of about 3.5 against the 1.5 that the delay budget assumes.
+With the ramps held by 20 pF (drains nearly fixed), the replica's current still fell to 0.54 of
+its value over 8 ns, so the batteries give a time constant of about 20 ns, not six core windows.
+The rest of the bend came from the ramps' swing of about 180 mV a side against 10 mV at the gates,
+through the pairs' output conductance. The window also changed by 16% from 1.7 to 1.9 V at 25 C
+(scratch runs at typical, code 16, schematic).
+
+The replica now runs at half the core's current with the same batteries, a 30 mV differential
+step at 1.8 V (5 fF step capacitors on 0.25 pF gates) and a heavier ramp load (an 8 fF bank unit
+a code), so the ramps swing only about four times the step. The slope ratio from the start to
+the stop threshold is 1.35 to 1.5, and with the thresholds lowered to about 35 mV and 170 mV of
+ramp difference the held gain at code 16 changed by 0.3% from 1.7 to 1.9 V at 25 C (scratch runs
+at typical, schematic).
+
+Core gain over temperature with a proportional window
+-----------------------------------------------------
+
+Before the core's amplify and reset switches became lvt gates, a window forced from a bench
+source in proportion to absolute temperature (7.89 ns at 25 C) gave a held gain of 2.894 at
+-20 C, 3.071 at 25 C and 3.155 at 85 C, so the core's optimum time did not follow temperature
+while the replica's window did within 1.5% (scratch runs at typical, 1.8 V, code 16, schematic).
+With the lvt switches of the core described below and the second replica, the held gain at code
+16 stays within -0.8% to +3.0% of its 1.8 V, 25 C value over the nine supply and temperature
+points at typical, -1.2% to +1.2% at slow and -0.4% to +3.8% at fast (scratch runs of the held
+gain, untrimmed, schematic). The ``gain`` bench in the signoff run below gives the trimmed figures.
+
+Simulator mode and the time a cycle
+-----------------------------------
+
+signoff starts ngspice with ``ngbehavior=hsa`` for the kit. In that mode every MOSFET gets its
+own copy of its binned model. A 100 ns run of the whole circuit took 11.3 s with it and 8.7 s
+without it, for the same 3206 to 3223 Newton iterations and the same held outputs to the last
+printed digit at typical (scratch runs, schematic). The benches run with the start-up file that
+signoff writes, so this is part of the time of every whole-circuit run in CI.
+
+V2T block bench
+---------------
+
+The ``v2t`` bench drives both detector pairs from the replica and the bias at code 16, with the
+phases through kit inverters (the detector release through the phase generator's own lag stage)
+and each output loaded by a copy of its latch. It reads each pair's delay from its ideal crossing
+to its output edge at three supplies and three temperatures. The ideal crossing is where the
+difference of the pair's two inverter inputs comes back to its value at the release (10% of
+``thr``), because each inverter trips at the input it was auto-zeroed to and the ramps already
+move while the detectors are auto-zeroed. Thresholds and trips are read as ramp difference above
+its value at the release. Two cycles a point at a 20 ps step bound and reltol=1e-4 agreed with a
+5 ps reference within 1 ps of delay and 0.06 mV of trip drift on the first cut of the second
+V2T (scratch copies, typical, schematic). The bench's first version started with the clock low,
+so the operating point was taken with every reset switch open, vcm came out at 0.42 V and the
+ramps at slow were three times slower than in the whole circuit. The clock now starts high. The
+measurement has tests on ideal stand-ins for the bias, replica and V2T (tests/v2t.test), with
+known delays, slopes and drifts of both signs and two cases that must fail.
+
+On the landed design the pairs take 4.48 to 4.67 ns at the worst point of each corner, the stop
+pair is 2.05 to 2.44 ns slower than the start pair, and each pair's trip moves by -16.0 to
+-18.5 mV from -20 C to 85 C (``v2t`` bench in the signoff run below, schematic). On the first
+cut of the second V2T, with the replica at twice the core's current, the start pair's first stage
+took 0.29 ns, its comparator 1.11 ns to bring its output to 0.5 V and the buffer 0.35 ns, while
+the stop pair's comparator took 2.15 ns (scratch run with the inner nodes saved, typical, 1.8 V,
+25 C, schematic). Raising the detector bias from 3.6 uA to 17.6 uA shortened the start delay only
+from 2.05 ns to 1.29 ns, and on ideal linear ramps of 10, 20, 40 and 80 mV/ns the start delay was
+2.72, 2.25, 1.86 and 1.60 ns. The comparator's output follows its input difference over a wide
+range, so the delay is set by how fast the first-stage outputs move, the ramp's slope times a
+gain, and a slower ramp at the stop threshold gives a longer delay. The trip drift is mostly that
+delay times the ramp's slope, which both change with temperature. On ideal ramps of equal slope
+the two pairs differed by only -0.03 to +0.08 ns, so the pairs themselves match. A detector with
+a regenerative comparator, and a start threshold far enough from the release that the start
+pair's falling-ramp inverter has recovered from its kick, is the next step. A mirrored (pmos
+input) inverter on the falling ramp was tried and removed the trip drift (-1.6 and +0.2 mV at
+typical) but left the delays at 3.0 and 5.1 ns (scratch copy of the ``v2t`` bench, schematic).
+
+Amplify switches in a dead zone
+-------------------------------
+
+The drains reached the outputs through regular transmission gates (nfet 2/0.15 with pfet
+4/0.15) at mid-supply. At ss, 1.7 V and -20 C such a gate measures 11 kohm at 0.8 V, 30 kohm at
+0.85 V and 80 kohm at 0.9 V, so the drains swung away from the outputs and coupled back into the
+floating gates through their overlap. In an 11.25 ns window at the slow corner the held gain at
+70 mV was 3.5% above that at 35 mV (forced-window probe: a copy of the whole circuit with the
+core's amplify window driven from a source through two kit inverters, schematic). The switches
+are now lvt gates (nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 10/0.35), at most 1.6 kohm from
+0.85 V to 1.0 V in that corner. From 1 ns after the amplify edge the largest drop from a drain to
+its output is 27.6 mV at slow, 7.8 mV at typical, 5.3 mV at fast and 7.0 mV at ff, 1.7 V, 85 C
+(forced-window probe, +/-35 mV and +/-70 mV samples, schematic). The drains start at their rails
+by design, so the first few hundred picoseconds are the drains charging, not a drop. A 3/0.15
+and 6/0.35 pair still dropped 48 mV 1 ns into the window at slow, where the early current is
+about 16 uA. The replica's amplify switches are lvt gates too.
+
+Floating plates and the supply
+------------------------------
+
+At the slow corner a +50 mV supply step 3 ns into the window moved the shorted plates by 13.6 mV
+and the held output by -1.94 mV input-referred (forced-window probe, first circuit, schematic).
+With the amplify switches' gates and wells moved to a quiet copy of the supply the error fell to
+-0.19 mV, with the sampler and the plate short moved it fell only to -1.36 mV, and with every
+supply terminal of the core moved it was -0.12 mV. Most of the error came from the dead zone
+above, whose resistance follows the gate drive. The plates were second: their 86 fF to vdd came
+from the three nfet dummies with their gates at vdd (51 fF), the n-well of the short's pfet
+(10 fF), the short's nfet gate (8 fF) and the sampler's pfets (17 fF), against 1.08 to 1.33 pF to
+other nodes, and the deep n-well junction under the sampler's p-wells was not in the netlist.
+
+Each side of the sampler is now one tub: the nfets in an isolated p-well, the dummy pfets in the
+n-well ring and the deep n-well, all tied to the plate, so the well junctions load the plate
+towards the substrate rather than vdd. The nfets are 14/0.15 and the main pfets 1/0.15, because
+a pfet conducts nothing at 0.9 V in the slow corner. The plate short is two body-tied lvt nfets
+of 3/0.15, one in a tub on each plate, and its pfet is gone. The counts, from a small AC run with
+every terminal at its operating point 3 ns into the window, are below (capacitance to other
+floating nodes counts as quiet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To vdd / to other nodes, slow
+     - Same, fast
+   * - s_p, s_n, first circuit
+     - 86.2 / 1330 fF (14 times)
+     - 86.2 / 1077 fF (11.5 times)
+   * - s_p, s_n
+     - 15.4 / 1309 fF (84 times)
+     - 16.1 / 1026 fF (63 times)
+   * - gpp, gpn
+     - 1.85 / 695 fF
+     - 1.79 / 560 fF
+   * - spp, spn
+     - 1.29 / 739 fF
+     - 1.19 / 593 fF
+
+The half-width dummies of the two calibration paths have their gates on tc_b and tx_b, at vdd
+through the whole of normal operation, and alone they would hold the plates at 28 to 37 times. A
+latch in the sampler, set by ti and reset by tc or tx, drives them in the trim only. The held
+gain through the calibration path moved by 0.06% against ungated dummies.
+
+A short of nfets alone draws its channel charge from the plates, and the gates rose by about
+50 mV, which cost 4.5% of gain against an ideal short and would follow the supply. A pfet of
+3.5/0.15 in each tub ring, driven by sh_b, takes the charge back. The kick is +2.3 mV at typical,
++2.0 mV at slow and -0.1 mV at fast (sampler bench with a read-out added, schematic).
+
+With these changes a 50 mV step anywhere in a forced window gives 0.15 to 0.40 mV
+input-referred at slow and fast, and the whole floating network still moves by 8% to 10% of the
+step (forced-window probe, schematic). With every supply terminal of the sampler, core,
+comparator and the next stage's switch on quiet copies, 0.15 to 0.30 mV remained, and that path
+is not found yet. The kit's combined library has no n-well to substrate diode model. The PMOS
+pairs' wells are carried as sky130_fd_pr__model__parasitic__diode_pd2nw, the nearest model
+there, and the tubs' deep n-wells as sky130_fd_pr__model__parasitic__diode_ps2dn.
+
+Memory
+------
+
+The first circuit kept 1.88 mV of output memory at the slow corner between a +35 mV sample after
++70 mV and one after -70 mV, with the NMOS gate plates 0.36 mV apart at the end of reset. Their
+reset switches (regular nfets of 0.84/0.15, 5.8 kohm at vbn in that corner) had not finished,
+and the output reset (36 kohm at 0.95 V) had not brought the outputs and the next stage's
+capacitors back to vcm. The gate-plate switches are now lvt (0.7 and 0.45 kohm in that corner),
+and the output reset is an lvt pair (3/0.15 and 6/0.35, at most 2.7 kohm). In the forced-window
+probe the output memory is then 2.6 uV at slow and 8.2 uV at fast, and every floating node is back
+within 2 uV of its reset value. Those figures compare two runs that differ only in the earlier
+sample, because vcm still settles by about 1 mV a cycle in the first cycles at fast.
+
+Sampler bench with the core as its load
+---------------------------------------
+
+The sampler bench held the core's gates with ideal sources and drove its phases as ideal edges.
+It now drives every phase through kit inverters and loads the sampler with the core and the bias
+block, and the first circuit then settled to only 6.7 time constants at slow with 362 uV left at
+the end of track. The plates track into the gate plates through the coupling capacitors, so the
+gate-plate switches set the settling as much as the sampler does, and they are now 3/0.15 and
+4/0.15. The pedestal figures are read in two periods where reset ends after tracking, so that
+they keep their meaning of charge injection on the whole plate capacitance. In the macro's order
+the floating gates take a common-mode step of -18 mV at typical, printed as gate_cm_mv.
+
+Optimum time of the core
+------------------------
+
+With the amplify window forced at tt and 1.8 V, the ratio of the held gains at 70 mV and 35 mV
+crosses 1 at 3.93 ns (gain 2.05) at -20 C, 4.83 ns (gain 2.14) at 25 C and 6.55 ns (gain 2.33) at
+85 C, with the bias of the first circuit (forced-window probe, windows of 2 to 15 ns, schematic).
+The core therefore reaches a gain of 3.0 only well past its optimum time, where a 70 mV sample is
+compressed by 0.25% to 0.45% against a 35 mV one. The optimum gain is set by the degeneration
+capacitors. With 1.48 times their area the optimum came at 6.0 ns with a gain of 2.96 (10 uA
+reference) and at 8.68 ns with 3.11 (7.5 uA).
+
+That retune was tried on the second design in scratch copies: degeneration capacitors of
+19.3 um, a vbn diode of 26 um (0.38 uA/um, for about 8 ns), and a lighter ramp load to keep the
+window. The ramp then reached the start threshold 1.5 to 2 ns after the detectors' release, while
+the start pair's inverter on the falling ramp was still recovering from its threshold kick, and
+the window jumped by up to 14% between neighbouring supply points (tt, code 16, nine points,
+schematic). Moving the start threshold later pushed stop past 45 ns at 85 C. The retune waits for
+the detector below, so the landed core keeps 16.1 um capacitors and runs past its optimum time.
+
+Supply memory in the bias levels
+--------------------------------
+
+On the first circuit a supply move was still seen cycles later. At ss, 1.7 V and -20 C, code 16
+and 70 mV input, a 50 mV move to 1.75 V made 3 ns after a rising edge put the held output of that
+cycle 2.4 mV input-referred above a run held at 1.75 V from the start, the next cycle 0.8 mV and
+the third 0.3 mV, and stop came 0.70, 0.30 and 0.11 ns early. 22 ns after the move vcm was still
+13.5 mV and ibias 10.4 mV short of their steady values, and vbn stood 2.6 mV above its own. With
+vbn, vbp, vcm and ibias from ideal sources that follow the supply, the first cycle was within
+0.06 mV and 6 ps of its steady copy, and with vcm, ibias or vbn alone made ideal 1.6 to 2.1 mV
+remained (scratch copies of the whole circuit with the bias block replaced, first circuit,
+schematic). vcm now holds half of its capacitance to vdd and half to vss, so a supply step moves
+it by half at once, as its diode divider does in the steady state. The ripple record moves the
+supply by 50 mV every 68.5 ns, so this memory is likely a large part of the ripple figures.
+
+Gain drift after the operating point
+------------------------------------
+
+At ss, 1.7 V and -20 C the first circuit had not reached its periodic state after ten cycles. In
+a 12-cycle run of two cycles at +35 mV and two at -35 mV in turn (code 16, schematic), the gain
+from the second samples fell from 3.147 to 3.136 and then 3.127 over successive groups of four
+cycles, and vcm still fell by 0.05 to 0.1 mV a cycle. In the ``held`` bench this drift added
+0.4% to the linearity figure when the 70 mV samples were read before the 35 mV ones, so the bench
+centres the reads of both gains on the same cycle. Benches that compare samples taken far apart
+in one run, such as the ripple record against its quiet samples or the later probes of the trim
+search, may carry the same drift, which has not been checked.
+
+Whole-circuit rows for the window
+---------------------------------
+
+Five project rows are judged at slow and fast on the whole circuit. The ``held`` bench (11
+cycles at code 16) reads linearity (the held gain at 70 mV over that at 35 mV, from the second of
+two samples of each level) and memory (a zero input after three cycles at +70 mV against after
+two at -70 mV). The ``supply_step`` bench runs a 50 mV step with a 1 ns edge at three places in
+the window (0.5 ns after start, the middle, 0.5 ns before stop), toward the middle of the supply
+range and back, each case in its own run against steady copies at both supplies, because a run of
+several cases in a row carried the earlier moves into the later ones. The ``stop_time`` bench
+reads stop at code 31 from the rising clock edge. A zero-height edge moves stop by 20 ps and the
+held output by 0.007 mV input-referred (null run at fast, scratch, first circuit), which is the
+supply-step bench's floor.
+
+On the first circuit these benches gave a linearity of +3.31% at slow and -0.17% at fast, a
+memory of 0.73 mV at slow, a supply-step error of 1.80 mV (slow) and 0.66 mV (fast), a stop shift
+of 348 ps and 415 ps, and a latest stop of 42.86 ns (slow) and 39.11 ns (fast) (``held``,
+``supply_step`` and ``stop_time`` benches, schematic). The second design's figures are in the
+table at the end.
+
+Supply step on the second design
+--------------------------------
+
+With the second replica and V2T but the first core, a +50 mV step in the middle of the window at
+slow moved stop by -257 ps and the held output by -2.94 mV input-referred. With the V2T alone on
+a quiet copy of the supply stop moved by +223 ps, with the replica alone on it by -175 ps, and
+with the V2T, the replica and the bias on it by -107 ps, the held error being -2.42 mV (scratch
+copies, slow, code 16, 70 mV, each against its own steady run, schematic). The V2T's share is
+therefore the largest part of the stop shift, and the core's of the held error, which the core
+changes above address.
+
 Simulation time
 ---------------
 
@@ -222,7 +503,14 @@ Rows still missed
 
 Attempt 1 is the first complete circuit, run whole by ``signoff run`` on the schematic. Attempt 2
 adds the common-mode compensation and the 1.45 times higher bias current, also run whole by
-``signoff run`` on the schematic.
+``signoff run`` on the schematic. Attempt 3 is the second design (the replica at half the core's
+current, two detector pairs, the lvt switches and tubs of core and sampler, the split vcm), run
+whole by ``signoff run`` on the schematic. Its run had other simulations beside it, so its run
+times are not the CI figures. The circuit of attempt 2 was also run whole once more with changed
+benches (quiet ripple samples on a flat supply, trtol=1 with a 1 ns step bound, the comparator
+strobe delay gated), which is no new attempt because its core, replica and detector were
+unchanged. It gave 2.845 to 3.075 for gain_trimmed, -36.4 dBc for THD at slow, 2.51 to 2.84 mV
+for the ripple and 3.37 to 4.45 mV of trip drift.
 
 .. list-table::
    :header-rows: 1
@@ -230,32 +518,48 @@ adds the common-mode compensation and the 1.45 times higher bias current, also r
    * - Row
      - Attempt 1
      - Attempt 2
+     - Attempt 3
      - Cause as far as it is known
    * - gain_trimmed
      - 2.814 at slow, 1.7 V, -20 C; the other 26 points 2.912 to 3.079
      - 2.812 at typical, 1.7 V, -20 C and 2.840 at slow, 1.8 V, -20 C; the other 25 points
        2.911 to 3.035
-     - the stop detector's delay on its slow ramp drifts with temperature, and at -20 C the gain
-       moves with the supply by up to 6%
+     - met, 2.966 to 3.094 over the 27 points
+     - the amplify switches' dead zone and the old stop detector (attempts 1 and 2)
    * - thd
      - -32.1 dBc at slow; -60.5 dBc or better at typical and fast
      - -36.5 dBc at slow; -62.0 dBc at best
-     - at slow, 1.7 V, -20 C the whole circuit stops before its optimum time and expands (a
-       70 mV input gains 3.0% more than a 35 mV one at code 16, against 9% at attempt 1)
+     - -45.2 dBc at slow; -62.2 dBc at best
+     - the core reaches a gain of 3.0 only well past its optimum time, and compresses at slow
+       (linearity -1.62%); the retune of the degeneration capacitors waits for a faster detector
    * - ripple_error
      - 2.44 to 3.10 mV at slow and fast
      - 2.54 to 3.02 mV
-     - not analysed yet
+     - 1.81 to 4.68 mV
+     - supply memory in the bias levels and the V2T's share of the supply step (stop moves by
+       188 to 193 ps for a 50 mV step)
    * - v2t_trip_drift
      - 4.1 to 5.5 mV from -20 C to 85 C
      - 3.4 to 4.5 mV
-     - the starved first stage recovers slowly from the threshold kick, and the delay scales
-       with absolute temperature; a second auto-zeroed stage is the planned fix
-
-The circuit of attempt 2 was run whole once more with the benches changed as described above
-(quiet ripple samples on a flat supply, trtol=1 with a 1 ns step bound, the comparator strobe
-delay gated). This is no new attempt on these rows, because the core, replica and detector are
-unchanged. gain_trimmed gave 2.845 at typical, 1.7 V, -20 C and 2.847 at slow, 1.8 V, -20 C, the
-other 25 points 2.924 to 3.075. THD gave -36.4 dBc at slow, -60.4 dBc at typical and -63.2 dBc at
-fast. ripple_error gave 2.51 to 2.84 mV and the trip drift 3.37 to 4.45 mV (the signoff run in
-the CI duration note, schematic).
+     - -16.0 to -18.5 mV, now each pair's trip above the ramp at the release
+     - the detector delay times the ramp's slope, which both change with temperature
+   * - linearity
+     -
+     -
+     - -1.62% at slow; met at fast (-0.29%)
+     - the core runs past its optimum time
+   * - supply_step_error
+     -
+     -
+     - 0.98 to 2.02 mV
+     - the core's floating network still follows 8% to 10% of a step, and the window moves
+   * - supply_step_stop
+     -
+     -
+     - 188 to 193 ps
+     - mostly the V2T (see the supply-step note)
+   * - v2t_delay, v2t_delay_difference
+     -
+     -
+     - 4.48 to 4.67 ns; 2.05 to 2.44 ns
+     - the comparator stage follows its input slowly, and the stop pair sees a slower ramp

@@ -10,7 +10,7 @@ if {![file isfile $data]} {
 
 # wrdata writes a time column before every vector
 set script [string map [list DATA $data] {
-set terminal pngcairo size 900,700 font ",9"
+set terminal pngcairo size 900,700 font ",9" noenhanced
 set output "doc/function_tt.png"
 set multiplot layout 3,1
 set xrange [145:200]
@@ -20,8 +20,10 @@ set key outside right
 plot "DATA" using ($1*1e9):2 with lines title "clk", \
      "" using ($1*1e9):($4+2) with lines title "rst", \
      "" using ($1*1e9):($6+4) with lines title "shc", \
-     "" using ($1*1e9):($8+6) with lines title "amp", \
-     "" using ($1*1e9):($10+8) with lines title "stop_b"
+     "" using ($1*1e9):($22+6) with lines title "thr", \
+     "" using ($1*1e9):($20+8) with lines title "start_b", \
+     "" using ($1*1e9):($10+10) with lines title "stop_b", \
+     "" using ($1*1e9):($8+12) with lines title "amp"
 set ylabel "ramps (V)"
 plot "DATA" using ($1*1e9):16 with lines title "ramp_p", \
      "" using ($1*1e9):18 with lines title "ramp_n"

@@ -3,19 +3,20 @@
 nastrel is a hard macro for the pipelined-SAR ADC of a column-parallel image sensor on SKY130
 (sky130A). It is a PVT-stabilized open-loop dynamic residue amplifier with a gain of 3.0, placed
 between two SAR stages in every column. The residue is sampled on capacitors, amplified by a
-capacitively degenerated (CDL) core in weak inversion and held on the next stage's 200 fF
-capacitor DAC. Amplification ends when a replica of the core, amplifying a step taken from the
-sampled supply, reaches a threshold that is also a fraction of the sampled supply. Both follow the
-same CDL law, so the gain at stop is a capacitor ratio, and one production trim of the replica's
-load sets it to 3.0.
+capacitively degenerated (CDL) core and held on the next stage's 200 fF capacitor DAC. A replica
+of the core amplifies a small step taken from the sampled supply into two ramps, and a
+voltage-to-time converter (V2T) with two identical detector pairs starts the core when the ramp
+difference crosses one threshold and stops it at a second one. Step and thresholds are fractions
+of the sampled supply and replica and core follow the same CDL law, so the window tracks the
+core's optimum time, and one production trim of the replica's load sets the gain to 3.0.
 
-``
+```
             clk   pd                 trim_start trim_ovr trim_in[4:0]
              |     |                        |       |       |
          +---v-----v----+             +-----v-------v-------v------+
-         |  phase_gen   |<---stop-----|  trim FSM (SystemVerilog)  |--> trim_code[4:0], trim_done
-         +--+---+---+---+             +--^-----------+------+------+
-            |   |   |  phases            | cmp       |code  |cal_en, cal_neg
+ start,  |  phase_gen   |             |  trim FSM (SystemVerilog)  |--> trim_code[4:0], trim_done
+ stop -->+--+---+---+---+             +--^-----------+------+------+
+ (v2t)      |   |   |  phases            | cmp       |code  |cal_en, cal_neg
  in_p/n  +--v---v-+ |  +-----------+  +--+--------+  |      |
  cal_p/n>| sampler|-+->| cdl_core  |->| strongarm |<-+------+---- tgt_p/n (3 Vcal)
          +--------+ |  +-----+-----+  +-----------+  |
@@ -23,8 +24,8 @@ load sets it to 3.0.
  iref -->+------+   |  +-----------+  +-----------+  |
          | bias |---+->| replica   |->|   v2t     |<-+ code[4:0], half
          +------+ vbn  +-----------+  +-----+-----+
-                  vbp   v_s step            +--> stop
-``
+                  vbp   v_s step  ramps     +--> start, stop (to phase_gen)
+```
 
 ## Pins
 
