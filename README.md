@@ -78,30 +78,29 @@ everything that failed is listed in signoff/pending.
 ## Results
 
 Figures of the schematic (no layout is drawn yet), from one `signoff run signoff/nastrel.toml` of
-this tree on 8 cores, which ended SIGNOFF OPEN. The specification's limits are in
-signoff/nastrel.limits.toml.
+this tree on 8 cores, which ended SIGNOFF OPEN once signoff/pending held its misses. The
+specification's limits are in signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| function_typical | 2.76 to 3.24 | 3.063 at code 16 | tt | schematic, `function` |
-| function_corners | 2.52 to 3.48 | 2.947 to 3.148 at code 16 | tt, slow, fast | schematic, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.845 to 3.075, missed at tt and slow at -20 C | 9 supply and temperature points a corner | schematic, `gain` |
-| thd | at most -55 dBc | -63.2 dBc at fast, -60.4 dBc at tt, -36.4 dBc at slow | tt, slow, fast | schematic, `thd` |
-| ripple_error | at most 1 mV | 2.51 to 2.84 mV | slow, fast, 2 seeds | schematic, `ripple` |
-| offset_sigma | at most 6 mV | 1.58 mV | tt, 20 seeds | schematic, `offset` |
+| function_typical | 2.76 to 3.24 | 2.965 at code 16 | tt | schematic, `function` |
+| function_corners | 2.52 to 3.48 | 2.965 to 3.023 at code 16 | tt, slow, fast | schematic, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.966 to 3.094 | 9 supply and temperature points a corner | schematic, `gain` |
+| thd | at most -55 dBc | -62.2 dBc at best, -45.2 dBc at slow | tt, slow, fast | schematic, `thd` |
+| ripple_error | at most 1 mV | 1.81 to 4.68 mV | slow, fast, 2 seeds | schematic, `ripple` |
+| offset_sigma | at most 6 mV | 1.55 mV | tt, 20 seeds | schematic, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 3.009 to 3.017 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
-| supply_current | at most 120 uA | 98.5 uA | tt | schematic, `power` |
-| noise (stretch) | at most 200 uV rms | 342 to 397 uV rms, an estimate from kT/C and .noise at frozen bias | tt, slow, fast | schematic, `noise` |
+| trim_gain | 2.955 to 3.045 | 2.980 to 3.019 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 103.6 uA | tt | schematic, `power` |
+| noise (stretch) | at most 200 uV rms | 402 to 462 uV rms, an estimate from kT/C and .noise at frozen bias | tt, slow, fast | schematic, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-The project's own rows (sampler, comparator and V2T block benches) are in signoff/nastrel.toml.
-All of them are met except the detector's trip drift over temperature (3.4 to 4.5 mV against
-1.4 mV). The same run took 18.9 minutes and 137 CPU-minutes, and `.ci/run` on a clean clone
-20.8 minutes and 146 CPU-minutes with the same figures. In the two, the ripple and THD runs took
-7 to 11 minutes each, over the 6 minutes a run that the plan allows. Rows not met and parts not built
-are listed with their reasons in signoff/pending, and doc/design_notes.rst records the design
-failures met so far. doc/function_tt.png shows the phases, the replica's ramps and the outputs of
-the `function` bench at typical (schematic), from the run before the comparator strobe change and
-the 1 ns step bound, whose gain was 3.074; it is written by doc/waveforms.tcl (which needs gnuplot,
-not installed on this machine, so the picture was not made again).
+The project's own rows are in signoff/nastrel.toml. The sampler and comparator rows, memory
+(0.7 uV at most) and the latest stop (44.68 ns at slow, 43.59 ns at fast, against 45 ns) are met.
+Linearity (-1.62% at slow), the supply step (0.98 to 2.02 mV and 188 to 193 ps) and the V2T rows
+(delays of 4.5 to 4.7 ns, a stop-start difference of 2.0 to 2.4 ns, a trip drift of -16 to
+-18.5 mV) are missed. Rows not met and parts not built are listed with their reasons in
+signoff/pending, and doc/design_notes.rst records the design failures met so far, the attempts on
+each missed row and the CI duration. doc/function_tt.png shows the phases, the replica's ramps
+and the outputs of the `function` bench at typical (schematic), written by doc/waveforms.tcl
+(which needs gnuplot).
