@@ -9,7 +9,7 @@ vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(xdut.amp) v(in_p) v(in_n) v(clk) v(xdut.rst) v(xdut.shc) v(xdut.sh) v(xdut.stop_b) v(xdut.ramp_p) v(xdut.ramp_n)
+save v(out_p) v(out_n) v(xdut.amp) v(in_p) v(in_n) v(clk) v(xdut.rst) v(xdut.shc) v(xdut.sh) v(xdut.stop_b) v(xdut.ramp_p) v(xdut.ramp_n) v(xdut.start_b) v(xdut.thr)
 tran 0.1n 201n 0 1n
 
 * held outputs as the next stage takes them, just before its switch opens
@@ -30,6 +30,6 @@ let out_neg_mv = out_neg*1e3
 print gain window_ns out_pos_mv out_neg_mv out_cm
 
 * waveforms for doc/waveforms.tcl
-wrdata waves.txt v(clk) v(xdut.rst) v(xdut.shc) v(xdut.amp) v(xdut.stop_b) v(out_p) v(out_n) v(xdut.ramp_p) v(xdut.ramp_n)
+wrdata waves.txt v(clk) v(xdut.rst) v(xdut.shc) v(xdut.amp) v(xdut.stop_b) v(out_p) v(out_n) v(xdut.ramp_p) v(xdut.ramp_n) v(xdut.start_b) v(xdut.thr)
 .endc
 .end
