@@ -219,7 +219,7 @@ The rest of the bend came from the ramps' swing of about 180 mV a side against 1
 through the pairs' output conductance. The window also changed by 16% from 1.7 to 1.9 V at 25 C
 (scratch runs at typical, code 16, schematic).
 
-The replica now runs at half the core's current with the same batteries, a 30 mV differential
+The replica now has half the core's width and bias current with the same batteries, a 30 mV differential
 step at 1.8 V (5 fF step capacitors on 0.25 pF gates) and a heavier ramp load (an 8 fF bank unit
 a code), so the ramps swing only about four times the step. The slope ratio from the start to
 the stop threshold is 1.35 to 1.5, and with the thresholds lowered to about 35 mV and 170 mV of
@@ -460,6 +460,26 @@ copies, slow, code 16, 70 mV, each against its own steady run, schematic). The V
 therefore the largest part of the stop shift, and the core's of the held error, which the core
 changes above address.
 
+Noise estimate
+--------------
+
+The noise bench first counted only the input plates' kT/C and the core's channel noise. It now
+takes the bias of a whole-circuit cycle at code 16 and 70 mV, freezes copies of the core, the
+replica and the detectors there, and adds in power every sampled kT/C that reaches the output
+(the input plates, the gate bias plates through their coupling ratio, the batteries and the output
+reset), the core's channel noise over the window from .noise, and the V2T's gain noise at full
+scale (the replica's kT/C and channel noise against its step, and the detectors' auto-zero kT/C
+and noise over the ramp's slope, referred through the window to a gain error at 70 mV). It is an
+estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+At typical the terms are 90.7 uV (input plates), 48.5 uV (gate plates), 73.6 uV (batteries),
+56.3 uV (output reset), 124.6 uV (core channel) and 135.0 uV (V2T gain: replica kT/C 74.6 uV,
+replica channel 71.8 uV, detectors 86.6 uV), 230 uV in all against the 200 uV stretch target
+(``noise`` bench, typical, schematic). The gate plates add less than their own kT/C would,
+because the bias switches open before the input switches, so each gate keeps one charge of
+variance kT times its total capacitance. In the same run the core's gates see 0.80 to 0.82 of
+the plate step, where the first circuit's plate short gave 0.92. The estimate has tests on ideal
+stand-ins (tests/noise.test). The figures at every corner are in the CI run below.
+
 Simulation time
 ---------------
 
@@ -498,13 +518,26 @@ the plan, and at 1700 iterations a cycle they need 40% to 45% less time a cycle 
 settings above could not give without moving samples by more than the ripple limit allows. The
 first attempt's runs took 7 to 12 minutes, with 28 minutes for the whole of ``.ci/run``.
 
+The second design costs more a cycle. In the same six-cycle deck at typical the first circuit
+took 9878 Newton iterations and 34.8 s of transient, the second 12750 iterations and 62.4 s
+(10.4 s a cycle, scratch runs under signoff's start-up file, schematic), so there are 29% more
+iterations, most of them at the detectors' release and decisions, and each costs 39% more with
+the detectors, the sampler's tubs and the carried junctions. ``.ci/run`` on a clean clone of
+this tree (commit 05c3fe7) then took 43.9 minutes and 251 CPU-minutes and ended SIGNOFF OPEN with
+105 tests passed and none failed. Its function runs took 42 to 51 s, the trimmed-gain runs about
+4.5 to 5 minutes, the THD runs 15 to 16 minutes and the ripple runs 17.5 minutes and more, and
+one ripple run at slow (seed 1) did not finish within its bench's 20-minute limit, so it gave
+no figure. The other whole-circuit benches took 2 minutes or less. Both the CI time and the run
+time are now well over the plan's budget, and the per-cycle cost of the detectors is the first
+thing to win back.
+
 Rows still missed
 -----------------
 
 Attempt 1 is the first complete circuit, run whole by ``signoff run`` on the schematic. Attempt 2
 adds the common-mode compensation and the 1.45 times higher bias current, also run whole by
 ``signoff run`` on the schematic. Attempt 3 is the second design (the replica at half the core's
-current, two detector pairs, the lvt switches and tubs of core and sampler, the split vcm), run
+width, two detector pairs, the lvt switches and tubs of core and sampler, the split vcm), run
 whole by ``signoff run`` on the schematic. Its run had other simulations beside it, so its run
 times are not the CI figures. The circuit of attempt 2 was also run whole once more with changed
 benches (quiet ripple samples on a flat supply, trtol=1 with a 1 ns step bound, the comparator
@@ -535,7 +568,7 @@ for the ripple and 3.37 to 4.45 mV of trip drift.
    * - ripple_error
      - 2.44 to 3.10 mV at slow and fast
      - 2.54 to 3.02 mV
-     - 1.81 to 4.68 mV
+     - 1.81 to 4.68 mV in three runs (the fourth did not finish in CI)
      - supply memory in the bias levels and the V2T's share of the supply step (stop moves by
        188 to 193 ps for a 50 mV step)
    * - v2t_trip_drift

@@ -77,8 +77,8 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet), from one `signoff run signoff/nastrel.toml` of
-this tree on 8 cores, which ended SIGNOFF OPEN once signoff/pending held its misses. The
+Figures of the schematic (no layout is drawn yet), from `signoff run signoff/nastrel.toml` in
+`.ci/run` on a clean clone of commit 05c3fe7 on 8 cores, which ended SIGNOFF OPEN in 43.9 minutes. The
 specification's limits are in signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
@@ -87,12 +87,12 @@ specification's limits are in signoff/nastrel.limits.toml.
 | function_corners | 2.52 to 3.48 | 2.965 to 3.023 at code 16 | tt, slow, fast | schematic, `function` |
 | gain_trimmed | 2.88 to 3.12 | 2.966 to 3.094 | 9 supply and temperature points a corner | schematic, `gain` |
 | thd | at most -55 dBc | -62.2 dBc at best, -45.2 dBc at slow | tt, slow, fast | schematic, `thd` |
-| ripple_error | at most 1 mV | 1.81 to 4.68 mV | slow, fast, 2 seeds | schematic, `ripple` |
+| ripple_error | at most 1 mV | 1.81 to 4.68 mV in three runs; the fourth (slow, seed 1) did not finish within 20 minutes | slow, fast, 2 seeds | schematic, `ripple` |
 | offset_sigma | at most 6 mV | 1.55 mV | tt, 20 seeds | schematic, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
 | trim_gain | 2.955 to 3.045 | 2.980 to 3.019 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
 | supply_current | at most 120 uA | 103.6 uA | tt | schematic, `power` |
-| noise (stretch) | at most 200 uV rms | 402 to 462 uV rms, an estimate from kT/C and .noise at frozen bias | tt, slow, fast | schematic, `noise` |
+| noise (stretch) | at most 200 uV rms | 212 to 274 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | schematic, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
 The project's own rows are in signoff/nastrel.toml. The sampler and comparator rows, memory
