@@ -197,6 +197,11 @@ failures were met on the way to it, each in scratch copies of the whole circuit 
   after the amplify edge (1.3 to 1.8 ns over the corners), and the thresholds go in at the same
   edge. This is the one release that does not come on the reset edge. The window is then the
   time between two crossings measured from the same point of the ramp.
+* The first inverters had only a current-source load. A 20 mV common-mode kick from the
+  auto-zero switches' charge at the release drove both inverters of a pair towards the same
+  rail, where they moved only at their 2 uA starving current, and the pairs fired 3.7 ns and
+  4 ns late. Each inverter now has a diode beside its current source for a gain of about 4, and
+  each auto-zero switch a half-width dummy.
 * An NMOS input pair in the comparator left its tail at 0.07 V, because the inverters' trip
   points sit at 0.6 to 0.85 V, and the comparator took 2.5 ns. It now has lvt PMOS inputs.
 * With PMOS inputs the comparator's output rises only to its tail node, 1.0 V at the fast
@@ -204,8 +209,8 @@ failures were met on the way to it, each in scratch copies of the whole circuit 
   gain at code 16 was 2.44. The first buffer inverter is now skewed to switch near 0.5 V, and the
   gain at fast came back to 2.98.
 * Four starved inverters and two comparator tails at the bias diode's 5.75 uA raised the supply
-  current to 136 uA. The detector bias is now 4 uA (``power`` bench, typical: 118 uA, and 103 uA
-  with the replica below).
+  current to 136 uA. The detector bias is now 4 uA (``power`` bench, typical, schematic: 118 uA,
+  and 103 uA with the replica below).
 
 Replica ramp bent by its own output conductance
 -----------------------------------------------
@@ -402,6 +407,17 @@ the window jumped by up to 14% between neighbouring supply points (tt, code 16, 
 schematic). Moving the start threshold later pushed stop past 45 ns at 85 C. The retune waits for
 the detector below, so the landed core keeps 16.1 um capacitors and runs past its optimum time.
 
+Comparator with real drivers and inputs
+---------------------------------------
+
+A comparator bench with its phases through kit inverters, its held inputs placed on the next
+stage's 200 fF capacitors behind the core's open amplify switches, and a flip-flop input on cmp
+gave no wrong decision at typical, but 6 wrong decisions at slow and 2 at fast, and no resolution
+time at slow, against none with the present bench (scratch branch of that bench, schematic). At
+slow the gates sat about +10 mV (straight) and -9 mV (crossed) apart at zero input. The cause is
+not found, so that bench is not in the tree yet and the comparator rows are still judged by the
+present one.
+
 Supply memory in the bias levels
 --------------------------------
 
@@ -478,7 +494,8 @@ replica channel 71.8 uV, detectors 86.6 uV), 230 uV in all against the 200 uV st
 because the bias switches open before the input switches, so each gate keeps one charge of
 variance kT times its total capacitance. In the same run the core's gates see 0.80 to 0.82 of
 the plate step, where the first circuit's plate short gave 0.92. The estimate has tests on ideal
-stand-ins (tests/noise.test). The figures at every corner are in the CI run below.
+stand-ins (tests/noise.test). In the CI run below the total is 230 uV at typical, 212 uV at
+slow and 274 uV at fast (schematic).
 
 Simulation time
 ---------------

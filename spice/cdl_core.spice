@@ -32,7 +32,7 @@ xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=30
 xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
 xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
 
-* input pairs, weak inversion at about 3 uA
+* input pairs
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6

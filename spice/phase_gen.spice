@@ -74,7 +74,7 @@ xa9 ck a4 sh0 vdd vss phase_gen_nor2
 xa10 sh0 sh_b vdd vss phase_gen_inv wn=2 wp=4
 xa11 sh_b sh vdd vss phase_gen_inv wn=2 wp=4
 
-* Detector release and thresholds about 2 ns after the amplify edge, once the replica's
+* Detector release and thresholds 1.3 to 1.8 ns after the amplify edge, once the replica's
 * start transient has passed, so the stored trip points do not hold it. Cleared with sh.
 xd1 sh d1 vdd vss phase_gen_lag
 xd2 d1 d2 vdd vss phase_gen_lag

@@ -43,7 +43,7 @@ xb2p out_b w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 
 .subckt v2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss
 
-* fixed ramp capacitors, with the bank about three times the replica's own output load
+* fixed ramp capacitors
 xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 xcln ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 

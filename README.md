@@ -102,5 +102,5 @@ Linearity (-1.62% at slow), the supply step (0.98 to 2.02 mV and 188 to 193 ps) 
 -18.5 mV) are missed. Rows not met and parts not built are listed with their reasons in
 signoff/pending, and doc/design_notes.rst records the design failures met so far, the attempts on
 each missed row and the CI duration. doc/function_tt.png shows the phases, the replica's ramps
-and the outputs of the `function` bench at typical (schematic), written by doc/waveforms.tcl
+and the outputs of a `function` run of this tree at typical (schematic), written by doc/waveforms.tcl
 (which needs gnuplot).
