@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nastrel.toml
 
-.PHONY: all function test trim signoff clean
+.PHONY: all function test trim mismatch crossings signoff clean
 all: cosim function
 
 include rtl/build.mk
@@ -16,6 +16,25 @@ test: cosim
 # production trim at typical
 trim: cosim
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+# trimmed gain at -20, 25 and 85 C on 20 mismatch seeds at typical, one search a seed
+mismatch:
+	rm -rf build/signoff/nastrel.sim.gain
+	GAIN_TEMPERATURES="-20 25 85" $(SIGNOFF) sim $(CONFIG) gain --corner tt \
+		--at temp=25 --at vdd=1.8 --samples 20 -j 4
+	tclsh bench/mismatch.tcl build/signoff/nastrel.sim.gain/spec/gain 20
+
+# each block's shortest bench at the crossings of the ranges; a missed row or a failed
+# run ends the target with an error once every corner has run
+crossing_corners := slow fast_low_supply slow_low_passives fast_high_passives
+crossing_benches := sampler strongarm v2t held stop_time power
+crossings:
+	mkdir -p build/crossings
+	missed=0; for corner in $(crossing_corners); do \
+		$(SIGNOFF) sim bench/crossings.toml $(crossing_benches) --corner $$corner -j 2 \
+			> build/crossings/$$corner.log 2>&1 || missed=1; \
+		cat build/crossings/$$corner.log; \
+	done; test $$missed -eq 0
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

@@ -548,6 +548,41 @@ no figure. The other whole-circuit benches took 2 minutes or less. Both the CI t
 time are now well over the plan's budget, and the per-cycle cost of the detectors is the first
 thing to win back.
 
+Trimmed gain over mismatch
+--------------------------
+
+``make mismatch`` trims the whole circuit at typical, 1.8 V and 25 C on each of 20 fixed
+mismatch seeds (signoff's samples 1 to 20) and measures that seed's code at -20 C, 25 C and 85 C,
+three cycles a point (the ``gain`` bench with ``GAIN_TEMPERATURES``, schematic, 21 runs in 26
+minutes on four cores). Nineteen seeds stay inside the 2.88 to 3.12 of gain_trimmed at all
+three temperatures. Seed 3 reaches 3.130 at 85 C and misses. The codes range from 9 to 26 (sigma
+4.5 codes), and the spread over temperature from 0.41% to 4.89% of 3.0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seeds
+     - Codes
+     - Gain at -20 C
+     - Gain at 25 C
+     - Gain at 85 C
+   * - 1 to 20
+     - 9 to 26
+     - 2.897 to 3.032
+     - 2.980 to 3.038
+     - 2.951 to 3.130
+
+The misses come from the start pair, not from the trim bank. On seed 1 the search read 2.980 at
+code 15 and 3.069 at code 16, a step of four mean codes, and fresh runs at codes 14, 15 and 16
+(scratch copies of the seed's deck with the amplify edges measured) showed the stop moving by
+0.21 and 0.23 ns a code while the start moved by +0.08 ns and then -0.62 ns. On seed 3 at 85 C
+the start in the -35 mV cycle came 0.1 to 1.2 ns later than in the +35 mV cycle of the same run
+at codes 16 to 18, so the window and the gain change from cycle to cycle. The bank's own
+mismatch is too small for either: with the kit's 2.8% um over the root of the area, one 1.9 um
+unit has 1.5%, and the step at the major carry has a sigma of about 0.2 of a code. This is the
+start pair's recovery from its threshold kick (see the optimum-time note above), which mismatch
+moves closer to the release. It waits for the same faster, regenerative detector.
+
 Rows still missed
 -----------------
 
