@@ -583,6 +583,74 @@ unit has 1.5%, and the step at the major carry has a sigma of about 0.2 of a cod
 start pair's recovery from its threshold kick (see the optimum-time note above), which mismatch
 moves closer to the release. It waits for the same faster, regenerative detector.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest bench of each block (``sampler``, ``strongarm``, ``v2t``
+with the replica, ``held`` for the core in the whole circuit, ``stop_time`` for phase_gen and the
+V2T at code 31, ``power`` for the bias) at four corners of bench/crossings.toml: slow (ss, 1.7 V,
+-20 C, high passives), ff at 1.7 V and 85 C with low passives, ss at 1.7 V and -20 C with low
+passives, and ff at 1.9 V and 85 C with high passives (schematic, one run a bench and corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - ff, 1.7 V, 85 C, low
+     - ss, 1.7 V, -20 C, low
+     - ff, 1.9 V, 85 C, high
+   * - linearity (%)
+     - -1.62
+     - -1.23
+     - -0.91
+     - -0.39
+   * - memory (uV)
+     - 0.7
+     - 0.4
+     - 0.0
+     - 0.3
+   * - stop at code 31 (ns)
+     - 44.68
+     - 45.59
+     - 43.27
+     - 45.57
+   * - V2T delay, worst (ns)
+     - 4.66
+     - 4.67
+     - 5.05
+     - 4.32
+   * - V2T delay difference, worst (ns)
+     - 2.05
+     - 2.44
+     - 2.50
+     - 2.09
+   * - sampler tracking (time constants)
+     - 12.1
+     - 16.7
+     - 15.1
+     - 14.7
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - 1
+     - 0
+   * - supply current (uA)
+     - 91.6
+     - 110.5
+     - 90.3
+     - 127.5
+
+Three cases are new. The latest stop comes 0.6 ns after the 45 ns allowed with ff devices at
+85 C and 1.7 V, with either set of passives, while the fast corner at 1.9 V gives 43.59 ns. The
+stop_latest row is therefore judged at 1.7 V and 1.9 V of both its corners, and the linearity and
+memory rows with it, since linearity is also worse at 1.7 V (-1.23% against -0.29% at 1.9 V).
+With ss devices and low passives the comparator bench decided one period of the smallest input
+wrongly, so no resolution time was measured. The sampler, the memory and the V2T's figures keep
+the values of the corners. The supply current reaches 126.1 uA at the fast corner itself (a
+separate ``power`` run) and 127.5 uA with high passives, over the 120 uA that the specification
+sets at typical only.
+
 Rows still missed
 -----------------
 
