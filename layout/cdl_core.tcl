@@ -102,9 +102,9 @@ proc outline {name} {
 
 set made {}
 
-proc device {kind w l} {
+proc device {kind w l {fingers 1}} {
     global made cell
-    set name [string map {. p} ${cell}_${kind}_w${w}_l${l}]
+    set name [string map {. p} ${cell}_${kind}_w${w}_l${l}_f${fingers}]
     if {[dict exists $made $name]} {
         return [dict get $made $name]
     }
@@ -113,17 +113,15 @@ proc device {kind w l} {
     set parameters [sky130::sky130_fd_pr__${kind}_defaults]
     dict set parameters w $w
     dict set parameters l $l
-    dict set parameters nf 1
+    dict set parameters nf $fingers
     dict set parameters topc 0
     sky130::sky130_fd_pr__${kind}_draw $parameters
     save $name
 
     set contact [expr {[string match n* $kind] ? "ndiffc" : "pdiffc"}]
-    set columns [lsort -real -index 0 [shapes $name $contact]]
-    set gate [lindex [shapes $name polycont] 0]
     set info [dict create name $name \
-        drain [lindex $columns 0] source [lindex $columns 1] \
-        gate $gate ring [lindex [shapes $name bbox] 0] outline [outline $name]]
+        columns [lsort -real -index 0 [shapes $name $contact]] \
+        gates [shapes $name polycont] ring [lindex [shapes $name bbox] 0] outline [outline $name]]
     dict set made $name $info
     return $info
 }
@@ -147,7 +145,7 @@ proc capacitor {side} {
     return $info
 }
 
-# devices: name, kind, w, l, drain, gate, source, body
+# devices: name, kind, w, l, drain, gate, source, body and fingers if not one
 # Units of one schematic device carry a letter suffix, and LVS merges them back.
 # Dummies (names starting with d) are shorted to their body and dropped by LVS.
 
@@ -159,72 +157,69 @@ set tubs {
 }
 
 set groups {
-    lvtn {
+    bias {
         {xbnp  nfet_01v8_lvt 3 0.15 gnp rst vbn vss}
         {xbnn  nfet_01v8_lvt 3 0.15 gnn rst vbn vss}
         {xbppn nfet_01v8_lvt 4 0.15 gpp rst vbp vss}
         {xbpnn nfet_01v8_lvt 4 0.15 gpn rst vbp vss}
-        {xanpn nfet_01v8_lvt 4 0.15 dnp amp out_p vss}
-        {xappn nfet_01v8_lvt 4 0.15 dpp amp out_p vss}
-        {xannn nfet_01v8_lvt 4 0.15 dnn amp out_n vss}
-        {xapnn nfet_01v8_lvt 4 0.15 dpn amp out_n vss}
-        {xropn nfet_01v8_lvt 3 0.15 out_p orst vcm vss}
-        {xronn nfet_01v8_lvt 3 0.15 out_n orst vcm vss}
     }
-    nmos {
+    npair {
         {xrnp  nfet_01v8 1   0.15 snp rst vss vss}
         {xrnn  nfet_01v8 1   0.15 snn rst vss vss}
+        {dn1   nfet_01v8 7.5 0.5 vss vss vss vss 2}
+        {xmnpa nfet_01v8 7.5 0.5 dnp gnp snp vss 2}
+        {xmnna nfet_01v8 7.5 0.5 dnn gnn snn vss 2}
+        {xmnnb nfet_01v8 7.5 0.5 dnn gnn snn vss 2}
+        {xmnpb nfet_01v8 7.5 0.5 dnp gnp snp vss 2}
+        {dn2   nfet_01v8 7.5 0.5 vss vss vss vss 2}
         {xcnp  nfet_01v8 0.5 0.15 dnp rst vss vss}
         {xcnn  nfet_01v8 0.5 0.15 dnn rst vss vss}
-        {dn1   nfet_01v8 15  0.5  vss vss vss vss}
-        {xmnpa nfet_01v8 15  0.5  dnp gnp snp vss}
-        {xmnna nfet_01v8 15  0.5  dnn gnn snn vss}
-        {xmnnb nfet_01v8 15  0.5  dnn gnn snn vss}
-        {xmnpb nfet_01v8 15  0.5  dnp gnp snp vss}
-        {dn2   nfet_01v8 15  0.5  vss vss vss vss}
     }
-    pmos {
-        {xbppp pfet_01v8 4   0.15 gpp rst_b vbp vdd}
-        {xbpnp pfet_01v8 4   0.15 gpn rst_b vbp vdd}
-        {xrpp  pfet_01v8 2   0.15 spp rst_b vdd vdd}
-        {xrpn  pfet_01v8 2   0.15 spn rst_b vdd vdd}
+    nswitch {
+        {xanpn nfet_01v8_lvt 4 0.15 dnp amp out_p vss}
+        {xannn nfet_01v8_lvt 4 0.15 dnn amp out_n vss}
+        {xropn nfet_01v8_lvt 3 0.15 out_p orst vcm vss}
+        {xronn nfet_01v8_lvt 3 0.15 out_n orst vcm vss}
+        {xappn nfet_01v8_lvt 4 0.15 dpp amp out_p vss}
+        {xapnn nfet_01v8_lvt 4 0.15 dpn amp out_n vss}
+    }
+    pswitch {
+        {xanpp pfet_01v8_lvt 10 0.35 dnp amp_b out_p vdd}
+        {xannp pfet_01v8_lvt 10 0.35 dnn amp_b out_n vdd}
+        {xropp pfet_01v8_lvt 6  0.35 out_p orst_b vcm vdd}
+        {xronp pfet_01v8_lvt 6  0.35 out_n orst_b vcm vdd}
+        {xappp pfet_01v8_lvt 10 0.35 dpp amp_b out_p vdd}
+        {xapnp pfet_01v8_lvt 10 0.35 dpn amp_b out_n vdd}
         {xcpp  pfet_01v8 0.5 0.15 dpp rst_b vdd vdd}
         {xcpn  pfet_01v8 0.5 0.15 dpn rst_b vdd vdd}
     }
-    lvtp {
-        {xanpp pfet_01v8_lvt 10 0.35 dnp amp_b out_p vdd}
-        {xappp pfet_01v8_lvt 10 0.35 dpp amp_b out_p vdd}
-        {xannp pfet_01v8_lvt 10 0.35 dnn amp_b out_n vdd}
-        {xapnp pfet_01v8_lvt 10 0.35 dpn amp_b out_n vdd}
-        {xropp pfet_01v8_lvt 6  0.35 out_p orst_b vcm vdd}
-        {xronp pfet_01v8_lvt 6  0.35 out_n orst_b vcm vdd}
-    }
-    pair1 {
-        {dp1   pfet_01v8 15 0.5 spp spp spp spp}
-        {xmppa pfet_01v8 15 0.5 dpp gpp spp spp}
-    }
-    pair2 {
-        {xmpna pfet_01v8 15 0.5 dpn gpn spn spn}
-        {xmpnb pfet_01v8 15 0.5 dpn gpn spn spn}
-    }
-    pair3 {
-        {xmppb pfet_01v8 15 0.5 dpp gpp spp spp}
-        {xmppc pfet_01v8 15 0.5 dpp gpp spp spp}
-    }
-    pair4 {
-        {xmpnc pfet_01v8 15 0.5 dpn gpn spn spn}
-        {xmpnd pfet_01v8 15 0.5 dpn gpn spn spn}
-    }
-    pair5 {
-        {xmppd pfet_01v8 15 0.5 dpp gpp spp spp}
-        {dp2   pfet_01v8 15 0.5 spp spp spp spp}
+    dummy1 {{dp1 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
+    pair1 {{xmppa pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
+    pair2 {{xmpna pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
+    pair3 {{xmpnb pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
+    pair4 {{xmppb pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
+    pair5 {{xmppc pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
+    pair6 {{xmpnc pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
+    pair7 {{xmpnd pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
+    pair8 {{xmppd pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
+    dummy2 {{dp2 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
+    pbias {
+        {xrpp  pfet_01v8 2   0.15 spp rst_b vdd vdd}
+        {xrpn  pfet_01v8 2   0.15 spn rst_b vdd vdd}
+        {xbppp pfet_01v8 4   0.15 gpp rst_b vbp vdd}
+        {xbpnp pfet_01v8 4   0.15 gpn rst_b vbp vdd}
     }
 }
 
+# Each unit of the pmos pair has its own n-well on its own source, so that both
+# sources carry equal well capacitance, and the dummies sit in wells on vdd.
 # Rings of one group stand 0.3 um apart, because merged rings from two cells
 # would carry two unaligned contact arrays.
 # Gaps between groups: ring tap to n-well, and n-well to n-well of another net.
-set gaps {lvtn 1.0 nmos 0.0 pmos 1.0 lvtp 0.0 pair1 1.5 pair2 1.5 pair3 1.5 pair4 1.5 pair5 1.5}
+set gaps {
+    bias 1.0 npair 0.3 nswitch 0.3 pswitch 1.0 dummy1 1.5
+    pair1 1.5 pair2 1.5 pair3 1.5 pair4 1.5 pair5 1.5 pair6 1.5 pair7 1.5 pair8 1.5 dummy2 1.5 pbias 1.5
+}
 
 # stubs and tracks
 
@@ -261,14 +256,21 @@ proc place {info x y} {
     getcell [dict get $info name] child 0 0 parent [grid $x]um [grid $y]um
 }
 
-# The terminals rise above the guard ring on metal 1 before the first via,
-# drain and source staggered so that their pads clear each other at 0.15 um length.
+# The terminals rise above the guard ring on metal 1 before the first via, the
+# columns staggered so that their pads clear each other at 0.15 um length. With
+# two fingers the middle column is the drain, which keeps its area to a minimum.
 proc terminals {entry info x y} {
     lassign $entry name kind w l drain gate source body
     lassign [dict get $info ring] rx0 ry0 rx1 ry1
     set top [expr {$y + $ry1}]
+    set columns [dict get $info columns]
+    if {[llength $columns] == 2} {
+        set nets [list $drain $source]
+    } else {
+        set nets [list $source $drain $source]
+    }
     set index 0
-    foreach column [list [dict get $info drain] [dict get $info source]] net [list $drain $source] {
+    foreach column $columns net $nets {
         lassign $column cx0 cy0 cx1 cy1
         set cx [expr {$x + ($cx0 + $cx1) / 2.0}]
         set vy [expr {$top + 0.55 + 0.5 * $index}]
@@ -277,13 +279,15 @@ proc terminals {entry info x y} {
         stub $cx $vy top $net
         incr index
     }
-    lassign [dict get $info gate] gx0 gy0 gx1 gy1
-    set gx [expr {$x + ($gx0 + $gx1) / 2.0}]
-    set gy [expr {$y + ($gy0 + $gy1) / 2.0}]
-    set vy [expr {$y + $ry0 - 0.55}]
-    paintbox m1 [expr {$gx - 0.115}] $vy [expr {$gx + 0.115}] $gy
-    via1 $gx $vy
-    stub $gx $vy bottom $gate
+    foreach contact [dict get $info gates] {
+        lassign $contact gx0 gy0 gx1 gy1
+        set gx [expr {$x + ($gx0 + $gx1) / 2.0}]
+        set gy [expr {$y + ($gy0 + $gy1) / 2.0}]
+        set vy [expr {$y + $ry0 - 0.55}]
+        paintbox m1 [expr {$gx - 0.115}] $vy [expr {$gx + 0.115}] $gy
+        via1 $gx $vy
+        stub $gx $vy bottom $gate
+    }
     set tx [expr {$x + $rx0}]
     mcon $tx $top
     via1 $tx $top
@@ -328,7 +332,7 @@ foreach {group entries} $groups {
     set cursor [expr {$cursor + [dict get $gaps $group]}]
     set previous {}
     foreach entry $entries {
-        set info [device [lindex $entry 1] [lindex $entry 2] [lindex $entry 3]]
+        set info [device {*}[lrange $entry 1 3] {*}[lrange $entry 8 8]]
         lassign [dict get $info outline] ox0 oy0 ox1 oy1
         lassign [dict get $info ring] rx0 ry0 rx1 ry1
         if {$previous eq ""} {
@@ -347,11 +351,12 @@ set rowend $cursor
 
 # channel tracks, nearest the devices first
 
+# Nets that move together share a group, and vss shields stand between groups.
 set order {
-    top {vdd vss dnp dnn dpp dpn out_p out_n vcm snp snn spp spn vbn vbp gnp gnn gpp gpn s_p s_n}
-    bottom {gnp gnn gpp gpn spp vss rst rst_b orst orst_b amp amp_b sh sh_b}
+    top {vdd vss vcm dnp dpp out_p shield out_n dpn dnn shield spp snn shield snp spn shield vbn vbp shield gnp gpp s_p shield s_n gpn gnn shield}
+    bottom {gnp gpp shield gnn gpn shield vss rst rst_b orst orst_b amp amp_b sh sh_b vdd}
 }
-set pitch 0.9
+set pitch 1.0
 
 set highest -1e9
 set lowest 1e9
@@ -365,22 +370,22 @@ foreach s $stubs {
 }
 
 set tracky {}
-set next [expr {$highest + 1.0}]
-foreach net [dict get $order top] {
-    if {[info exists trackx(top,$net)]} {
-        dict set tracky top $net $next
-        set next [expr {$next + $pitch}]
+set shields {top {} bottom {}}
+foreach channel {top bottom} start [list [expr {$highest + 1.0}] [expr {$lowest - 1.0}]] step [list $pitch -$pitch] {
+    set next $start
+    foreach net [dict get $order $channel] {
+        if {$net eq "shield"} {
+            dict lappend shields $channel $next
+        } elseif {[info exists trackx($channel,$net)]} {
+            dict set tracky $channel $net $next
+        } else {
+            continue
+        }
+        set next [expr {$next + $step}]
     }
+    set end($channel) $next
 }
-set channeltop $next
-set next [expr {$lowest - 1.0}]
-foreach net [dict get $order bottom] {
-    if {[info exists trackx(bottom,$net)]} {
-        dict set tracky bottom $net $next
-        set next [expr {$next - $pitch}]
-    }
-}
-set channelbottom $next
+set channeltop $end(top)
 foreach key [array names trackx] {
     lassign [split $key ,] channel net
     if {![dict exists $tracky $channel $net]} {
@@ -473,22 +478,43 @@ foreach cap $caps {
 }
 set capend $cursor
 
-# nets on both channels meet on metal 2 right of the devices
+# nets on both channels meet on metal 2 across the device row, near their stubs
 
-set feedfrom [expr {$rowend + 1.0}]
 foreach net [dict keys [dict get $tracky bottom]] {
     if {[dict exists $tracky top $net]} {
         set y0 [dict get $tracky bottom $net]
         set y1 [dict get $tracky top $net]
-        set x [freecolumn $feedfrom [expr {$feedfrom + 40}] $y0 $y1]
+        set xs [concat $trackx(top,$net) $trackx(bottom,$net)]
+        set middle [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set x [freecolumn $middle [expr {$middle + 60}] $y0 $y1]
         vertical m2 $x $y0 $y1 0.2
         via2 $x $y0
         via2 $x $y1
         lappend stubs_drawn [list $x $y0 $y1]
         lappend trackx(top,$net) $x
         lappend trackx(bottom,$net) $x
-        set feedfrom [expr {$x + 0.6}]
     }
+}
+
+# shields span their channel and meet vss at its left end
+
+foreach channel {top bottom} {
+    set all {}
+    foreach key [array names trackx $channel,*] {
+        lappend all {*}$trackx($key)
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$all] - 1.0}]
+    set x1 [expr {[tcl::mathfunc::max {*}$all] + 0.3}]
+    set xv [expr {$x0 - 0.6}]
+    set ys [dict get $shields $channel]
+    foreach y $ys {
+        paintbox m3 [expr {$xv - 0.2}] [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
+        via2 $xv $y
+    }
+    lappend ys [dict get $tracky $channel vss]
+    vertical m2 $xv [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.2
+    via2 $xv [dict get $tracky $channel vss]
+    lappend trackx($channel,vss) $xv
 }
 
 # tracks and port labels
@@ -497,7 +523,7 @@ foreach key [lsort [array names trackx]] {
     lassign [split $key ,] channel net
     set xs [lsort -real $trackx($key)]
     set ty [dict get $tracky $channel $net]
-    paintbox m3 [expr {[lindex $xs 0] - 1.0}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
+    paintbox m3 [expr {[lindex $xs 0] - 1.0}] [expr {$ty - 0.19}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.19}]
 
     # neighbouring pads of one net are joined, so that they leave no narrow gap
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
