@@ -434,6 +434,8 @@ set caps {
     {xccpp 15.66 s_p gpp}
     {xccnn 15.66 s_n gnn}
     {xccpn 15.66 s_n gpn}
+    {xkp 2.678 gnp dpp}
+    {xkn 2.678 gnn dpn}
     {xcd1a 8.05 spp snn}
     {xcd2a 8.05 spn snp}
     {xcd2b 8.05 spn snp}
@@ -442,8 +444,6 @@ set caps {
     {xcd1c 8.05 spp snn}
     {xcd1d 8.05 spp snn}
     {xcd2d 8.05 spn snp}
-    {xkp 2.678 gnp dpp}
-    {xkn 2.678 gnn dpn}
 }
 
 set cursor 2.0
