@@ -81,11 +81,11 @@ proc shapes {name layer} {
 proc extent {boxes} {
     set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
     foreach b $boxes {
-        lassign $b a b2 c d
-        set x0 [expr {min($x0, $a)}]
-        set y0 [expr {min($y0, $b2)}]
-        set x1 [expr {max($x1, $c)}]
-        set y1 [expr {max($y1, $d)}]
+        lassign $b bx0 by0 bx1 by1
+        set x0 [expr {min($x0, $bx0)}]
+        set y0 [expr {min($y0, $by0)}]
+        set x1 [expr {max($x1, $bx1)}]
+        set y1 [expr {max($y1, $by1)}]
     }
     return [list $x0 $y0 $x1 $y1]
 }
@@ -247,8 +247,6 @@ proc occupied {x ylo yhi} {
 load $cell -silent
 box values 0 0 0 0
 
-set placed {}
-
 proc place {info x y} {
     global cell
     load $cell
@@ -299,7 +297,6 @@ set cursor 0.0
 # input-plate short, each half in its own tub on its plate
 # The deep n-well is grown 1.65 um past the nfet's ring, which leaves 0.6 um from the
 # ring to the n-well ring and the 1.03 um that the n-well must overlap inside it.
-set tubinfo {}
 foreach {nfet pfet} $tubs {
     set ninfo [device [lindex $nfet 1] [lindex $nfet 2] [lindex $nfet 3]]
     set pinfo [device [lindex $pfet 1] [lindex $pfet 2] [lindex $pfet 3]]
@@ -318,6 +315,9 @@ foreach {nfet pfet} $tubs {
     paintbox nwell [expr {$d0 - 0.5}] [expr {$e1 - 1.05}] [expr {$d1 + 0.5}] [expr {$e1 + 0.5}]
     paintbox nwell [expr {$d0 - 0.5}] [expr {$e0 - 0.5}] [expr {$d0 + 1.05}] [expr {$e1 + 0.5}]
     paintbox nwell [expr {$d1 - 1.05}] [expr {$e0 - 0.5}] [expr {$d1 + 0.5}] [expr {$e1 + 0.5}]
+
+    # The dummy pfet's own n-well overlaps the ring, so its tap ties ring and deep
+    # n-well to the plate as well.
     lassign [dict get $pinfo outline] px0 py0 px1 py1
     lassign [dict get $pinfo ring] qx0 qy0 qx1 qy1
     set x [expr {$d1 + 0.5 - 0.6 - $px0}]
@@ -347,7 +347,6 @@ foreach {group entries} $groups {
         set cursor [expr {$x + $ox1}]
     }
 }
-set rowend $cursor
 
 # channel tracks, nearest the devices first
 
@@ -476,7 +475,6 @@ foreach cap $caps {
 
     set cursor [expr {$x + $bx1 + 1.5}]
 }
-set capend $cursor
 
 # nets on both channels meet on metal 2 across the device row, near their stubs
 
@@ -548,7 +546,6 @@ foreach port $ports {
     port make $index
     incr index
 }
-
 
 # write
 
