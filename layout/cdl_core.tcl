@@ -115,6 +115,8 @@ proc device {kind w l {fingers 1}} {
     dict set parameters l $l
     dict set parameters nf $fingers
     dict set parameters topc 0
+    dict set parameters viasrc 0
+    dict set parameters viadrn 0
     sky130::sky130_fd_pr__${kind}_draw $parameters
     save $name
 
@@ -254,9 +256,11 @@ proc place {info x y} {
     getcell [dict get $info name] child 0 0 parent [grid $x]um [grid $y]um
 }
 
-# The terminals rise above the guard ring on metal 1 before the first via, the
-# columns staggered so that their pads clear each other at 0.15 um length. With
-# two fingers the middle column is the drain, which keeps its area to a minimum.
+# The contact columns carry local interconnect only, with one contact to metal 1 at
+# their top, because a metal 1 strip along them doubled their coupling to the well
+# below. The terminals rise above the guard ring before the first via, the columns
+# staggered so that their pads clear each other at 0.15 um length. With two fingers
+# the middle column is the drain, which keeps its area to a minimum.
 proc terminals {entry info x y} {
     lassign $entry name kind w l drain gate source body
     lassign [dict get $info ring] rx0 ry0 rx1 ry1
@@ -273,6 +277,8 @@ proc terminals {entry info x y} {
         set cx [expr {$x + ($cx0 + $cx1) / 2.0}]
         set vy [expr {$top + 0.55 + 0.5 * $index}]
         paintbox m1 [expr {$cx - 0.115}] [expr {$y + $cy1 - 0.2}] [expr {$cx + 0.115}] $vy
+        square m1 $cx [expr {$y + $cy1 - 0.085}] 0.145
+        cut mcon $cx [expr {$y + $cy1 - 0.085}] 0.085
         via1 $cx $vy
         stub $cx $vy top $net
         incr index
