@@ -1,8 +1,11 @@
 set cell cdl_core
 set ports {s_p s_n out_p out_n vbn vbp vcm rst rst_b orst orst_b sh sh_b amp amp_b vdd vss}
 
-file mkdir build/layout
-cd build/layout
+# Device cells go to a folder of their own, emptied first, because Magic would read a
+# cell left from an earlier run and the generator would then draw over it.
+file delete -force build/layout/$cell
+file mkdir build/layout/$cell
+cd build/layout/$cell
 snap internal
 
 # geometry helpers, all in um on the 5 nm grid
@@ -559,5 +562,5 @@ select top cell
 set bbox [box values]
 puts "$cell: [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] um by [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] um"
 save $cell
-gds write $cell.gds
+gds write ../$cell.gds
 quit -noprompt
