@@ -199,14 +199,10 @@ set groups {
         {xcpn  pfet_01v8 0.5 0.15 dpn rst_b vdd vdd}
     }
     dummy1 {{dp1 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
-    pair1 {{xmppa pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
-    pair2 {{xmpna pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
-    pair3 {{xmpnb pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
-    pair4 {{xmppb pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
-    pair5 {{xmppc pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
-    pair6 {{xmpnc pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
-    pair7 {{xmpnd pfet_01v8 7.5 0.5 dpn gpn spn spn 2}}
-    pair8 {{xmppd pfet_01v8 7.5 0.5 dpp gpp spp spp 2}}
+    pair1 {{xmppa pfet_01v8 7.5 0.5 dpp gpp spp spp 4}}
+    pair2 {{xmpna pfet_01v8 7.5 0.5 dpn gpn spn spn 4}}
+    pair3 {{xmpnb pfet_01v8 7.5 0.5 dpn gpn spn spn 4}}
+    pair4 {{xmppb pfet_01v8 7.5 0.5 dpp gpp spp spp 4}}
     dummy2 {{dp2 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
     pbias {
         {xrpp  pfet_01v8 2   0.15 spp rst_b vdd vdd}
@@ -223,7 +219,7 @@ set groups {
 # Gaps between groups: ring tap to n-well, and n-well to n-well of another net.
 set gaps {
     bias 1.0 npair 0.3 nswitch 0.3 pswitch 1.0 dummy1 1.5
-    pair1 1.5 pair2 1.5 pair3 1.5 pair4 1.5 pair5 1.5 pair6 1.5 pair7 1.5 pair8 1.5 dummy2 1.5 pbias 1.5
+    pair1 1.5 pair2 1.5 pair3 1.5 pair4 1.5 dummy2 1.5 pbias 1.5
 }
 
 # stubs and tracks
@@ -262,8 +258,8 @@ proc place {info x y} {
 # The contact columns carry local interconnect only, with one contact to metal 1 at
 # their top, because a metal 1 strip along them doubled their coupling to the well
 # below. The terminals rise above the guard ring before the first via, the columns
-# staggered so that their pads clear each other at 0.15 um length. With two fingers
-# the middle column is the drain, which keeps its area to a minimum.
+# staggered so that their pads clear each other at 0.15 um length. With several
+# fingers the outer columns are sources, which keeps the drain area to a minimum.
 proc terminals {entry info x y} {
     lassign $entry name kind w l drain gate source body
     lassign [dict get $info ring] rx0 ry0 rx1 ry1
@@ -272,7 +268,10 @@ proc terminals {entry info x y} {
     if {[llength $columns] == 2} {
         set nets [list $drain $source]
     } else {
-        set nets [list $source $drain $source]
+        set nets {}
+        foreach column $columns {
+            lappend nets [expr {[llength $nets] % 2 ? $drain : $source}]
+        }
     }
     set index 0
     foreach column $columns net $nets {
