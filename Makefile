@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nastrel.toml
 
-.PHONY: all function test trim mismatch crossings signoff clean
+.PHONY: all function test trim mismatch crossings signoff layout pictures clean
 all: cosim function
 
 include rtl/build.mk
@@ -35,6 +35,24 @@ crossings:
 			> build/crossings/$$corner.log 2>&1 || missed=1; \
 		cat build/crossings/$$corner.log; \
 	done; test $$missed -eq 0
+
+# drawn blocks, one Magic script each in layout/
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(filter-out picture,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic leaves its exit status at 0 when a script fails, so the recipe checks for the GDS.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || true
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
+pictures: layout
+	for cell in $(LAYOUTS); do tclsh layout/picture.tcl $$cell || exit 1; done
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
