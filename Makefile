@@ -40,9 +40,9 @@ crossings:
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(filter-out picture,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out picture extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/cdl_core.spice
 
 # Magic leaves its exit status at 0 when a script fails, so the recipe checks for the GDS.
 build/layout/%.gds: layout/%.tcl
@@ -50,6 +50,11 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || true
 	@test -f $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
+# cdl_core's schematic carries the kit's junction models, which Magic extracts as
+# linear well capacitance only, so its simulated netlist is put together here
+build/layout/cdl_core.spice: build/layout/cdl_core.gds spice/cdl_core.spice layout/extract.tcl layout/lvs.toml
+	tclsh layout/extract.tcl cdl_core
 
 pictures: layout
 	for cell in $(LAYOUTS); do tclsh layout/picture.tcl $$cell || exit 1; done

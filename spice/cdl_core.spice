@@ -25,12 +25,12 @@ xsha s_p sh s_n s_p sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xshb s_n sh s_p s_n sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsha_dummy s_p sh_b s_p s_p sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ leaves a kick of +2.3 mV on the gates at typical
 xshb_dummy s_n sh_b s_n s_n sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xsha_tub vss s_p sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=30
-xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=30
+xsha_tub vss s_p sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27 $ the drawn deep n-well
+xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27
 
-* pmos n-wells to the substrate, about 13 um by 10 um each
-xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
-xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=130 perim=46
+* pmos n-wells to the substrate, four drawn wells on each source
+xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=121.6 perim=100.8
+xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=121.6 perim=100.8
 
 * input pairs
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6

@@ -8,11 +8,7 @@ xrep ramp_p ramp_n vbn vbp vcm rst rst_b sh sh_b ampr ampr_b vdd vss replica
 xv2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss v2t
 xcmp out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd vss strongarm
 
-* estimated wire loads, until the blocks are drawn
-cw_sp s_p vss 15f
-cw_sn s_n vss 15f
-cw_op out_p vss 10f
-cw_on out_n vss 10f
+* estimated wire loads of the blocks not drawn yet
 cw_rp ramp_p vss 10f
 cw_rn ramp_n vss 10f
 cw_vbn vbn vss 20f
@@ -22,8 +18,6 @@ cw_rst rst vss 40f
 cw_rstb rst_b vss 40f
 cw_sh sh vss 30f
 cw_shb sh_b vss 30f
-cw_amp amp vss 15f
-cw_ampb amp_b vss 15f
 cw_thr thr vss 10f
 cw_thrb thr_b vss 10f
 cw_stop stop_b vss 5f
