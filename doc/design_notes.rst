@@ -548,6 +548,62 @@ no figure. The other whole-circuit benches took 2 minutes or less. Both the CI t
 time are now well over the plan's budget, and the per-cycle cost of the detectors is the first
 thing to win back.
 
+Wiring capacitance of the first core layout
+-------------------------------------------
+
+The first complete cdl_core layout ran every net on one metal 3 track across the whole 180 um
+row, kept the pmos pair's dummies in the wells of spp and placed the amplify switches at the far
+ends of the row. Its held gain for +/-35 mV after the 7.88 ns window was 2.23 at typical, 2.31
+at slow and 2.08 at fast, against 3.46, 3.41 and 3.43 on the schematic (``cdl_core`` block
+bench, extracted and schematic), with about 13 mV of output offset. In a scratch copy of the
+extracted netlist the gain was 3.49 with every wiring capacitor removed and 3.30 with only those
+of the four drains removed (typical). The drains reach the outputs during amplification, so
+their wiring adds directly to the 200 fF load. The dummies gave spp 48 fF to vss against 31 fF
+on spn, and the gate tracks of opposite phase lay side by side (21 fF between gnp and gnn).
+
+The amplify switches and clamps now stand between the two pairs. Every pmos pair unit has its
+own n-well on its source and the dummies sit in wells on vdd. Tracks are grouped by the phase of
+their nets with vss shields between groups, the pair units have several fingers with the drain
+inside, and the contact columns carry local interconnect only, with one contact to metal 1 at
+their top. The extracted gain is 3.16 at typical, 3.21 at slow and 3.03 at fast, with 746 fF of
+wiring (``signoff run signoff/cdl_core.toml``, Magic's extraction without the junction models).
+
+Magic reads a device cell that an earlier run left on disk, and the generator then draws over
+it. A build over old cells kept the former metal 1 columns and gave 2.678 instead of 2.768 in
+the ``function`` bench (typical, extracted core), so the layout script empties its own cell
+folder first.
+
+Junction models of the drawn core
+---------------------------------
+
+The tubs of the plate short and the n-wells of the pmos pair carry the kit's junction models in
+the schematic, now at their drawn sizes (43.8 um2 and 27 um for each tub's deep n-well, 121.6 um2
+and 100.8 um for the four wells of each pmos source). Magic draws no device for a well junction
+and extracts it as linear area capacitance to the substrate, 120 aF/um2, which gives 14.6 fF for
+one source's wells where the kit's model gives 50.5 fF at 1.2 V, and 5.3 fF for a tub where it
+gives 20.2 fF at 0.9 V (ac analysis of the two models at typical, scratch deck). signoff's own
+match counts the models as devices and refuses the layout, which is listed in signoff/pending.
+layout/extract.tcl therefore matches the layout against the schematic without the four models
+(``signoff extract`` on layout/lvs.toml), puts them back into the extracted netlist at their
+drawn sizes and takes Magic's 120 aF/um2 under each of them off the net's capacitance to vss.
+That netlist is the one that signoff simulates for cdl_core, and the same match catches the
+planted layout fault.
+
+Whole circuit with the drawn core
+---------------------------------
+
+With the extracted core and its wire loads taken out of the top netlist, the ``function`` bench
+gives 2.823 at typical at code 16 with the junction models put back, and 2.788 at typical, 2.794
+at slow and 2.783 at fast with Magic's extraction alone, against 2.965, 3.019 and 3.023 with the
+schematic core (other blocks schematic). The drains' wiring loads the outputs during
+amplification, so the trim moves to higher codes. The held outputs carry about 4 mV of offset at
+typical (1.4 mV input-referred), because the drains of the n half carry 2 to 4 fF more wiring
+than those of the p half.
+
+The core's block bench loads each output with 200 fF alone, so its schematic gain at typical
+(3.46) lies 17% above the whole circuit's at code 16 (2.965, ``function``, schematic), whose
+outputs also carry the next stage's switch and the comparator's hold switches.
+
 Trimmed gain over mismatch
 --------------------------
 
