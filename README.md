@@ -58,8 +58,9 @@ trim_done. `make trim` runs the production trim, which takes 37 clocks.
 | bench/ | ngspice decks and Tcl command benches, one a figure of the specification, on the whole-circuit harness (harness.spice, controls.spice) |
 | tcl/measure.tcl | measurement code of the benches: figures, trim search, held gain, THD, peak error |
 | tests/ | tcltest tests of the measurement code, the FSM's Icarus bench and the d_cosim smoke test, with planted faults in tests/faults |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| layout/ | Magic Tcl scripts of the drawn blocks from the kit's device generators (cdl_core.tcl), the netlist step that puts the kit's junction models back into the core's extraction (extract.tcl with lvs.toml), and the layout pictures (picture.tcl) |
+| signoff/ | the signoff configurations (nastrel.toml for the whole macro, cdl_core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | design review, design notes, waveform and layout pictures |
 
 ## Use
 
@@ -68,10 +69,14 @@ trim_done. `make trim` runs the production trim, which takes 37 clocks.
 | `make` | builds the FSM's cosimulation library and runs the whole circuit at typical, printing its gain and held outputs |
 | `make test` | runs every test; the last line is `N passed, N failed` |
 | `make trim` | runs the production trim at typical and prints the code and the clocks it took |
+| `make layout` | draws the layouts into build/layout and writes the core's simulated netlist |
+| `make pictures` | writes doc/CELL.png of each drawn block (needs `$PYTHON_EXE` with the klayout module) |
+| `make mismatch` | trims on 20 fixed mismatch seeds at typical and prints each seed's gain at -20 C, 25 C and 85 C |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (bench/crossings.toml) |
 | `make signoff` | runs `signoff run signoff/nastrel.toml` |
 
 The project needs ngspice 45 (with d_cosim), Verilator, Icarus Verilog, tclsh 8.6 with tcltest,
-the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Its
+Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending.
 
