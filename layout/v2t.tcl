@@ -168,28 +168,29 @@ proc mim_cell {w} {
 # detector pair, one per threshold
 proc detector {name wt wd out} {
     set n [list \
-        [list ${name}.azp nfet_01v8_lvt 0.84 0.15 $name.xp thr_b $name.yp vss] \
         [list ${name}.dzp nfet_01v8_lvt 0.42 0.15 $name.xp thr $name.xp vss] \
-        [list ${name}.m1p nfet_01v8 2 0.15 $name.yp $name.xp vss vss] \
+        [list ${name}.azp nfet_01v8_lvt 0.84 0.15 $name.xp thr_b $name.yp vss] \
         [list ${name}.dp nfet_01v8 0.5 0.15 $name.yp $name.yp vss vss] \
+        [list ${name}.m1p nfet_01v8 2 0.15 $name.yp $name.xp vss vss] \
         [list ${name}.clamp nfet_01v8 0.42 0.15 $name.za thr_b vss vss] \
         [list ${name}.nd nfet_01v8 1 0.5 $name.za $name.za vss vss] \
         [list ${name}.nm nfet_01v8 1 0.5 $name.z $name.za vss vss] \
         [list ${name}.b1n nfet_01v8 1 0.15 $name.w $name.z vss vss] \
         [list ${name}.b2n nfet_01v8 0.42 0.15 $out $name.w vss vss] \
-        [list ${name}.dn nfet_01v8 0.5 0.15 $name.yn $name.yn vss vss] \
         [list ${name}.m1n nfet_01v8 2 0.15 $name.yn $name.xn vss vss] \
-        [list ${name}.dzn nfet_01v8_lvt 0.42 0.15 $name.xn thr $name.xn vss] \
-        [list ${name}.azn nfet_01v8_lvt 0.84 0.15 $name.xn thr_b $name.yn vss]]
+        [list ${name}.dn nfet_01v8 0.5 0.15 $name.yn $name.yn vss vss] \
+        [list ${name}.azn nfet_01v8_lvt 0.84 0.15 $name.xn thr_b $name.yn vss] \
+        [list ${name}.dzn nfet_01v8_lvt 0.42 0.15 $name.xn thr $name.xn vss]]
     set p [list \
-        [list ${name}.m2p pfet_01v8 1 1 $name.yp ibias vdd vdd] \
+        [list ${name}.m2p pfet_01v8 1 1 $name.yp ibias vdd vdd]]
+    set tail [list \
+        [list ${name}.ma pfet_01v8_lvt 1 0.35 $name.za $name.yp $name.tl $name.tl] \
+        [list ${name}.mb pfet_01v8_lvt 1 0.35 $name.z $name.yn $name.tl $name.tl]]
+    set rest [list \
         [list ${name}.tail pfet_01v8 2 1 $name.tl ibias vdd vdd] \
         [list ${name}.b1p pfet_01v8 0.42 0.5 $name.w $name.z vdd vdd] \
         [list ${name}.b2p pfet_01v8 0.84 0.15 $out $name.w vdd vdd] \
         [list ${name}.m2n pfet_01v8 1 1 $name.yn ibias vdd vdd]]
-    set tail [list \
-        [list ${name}.ma pfet_01v8_lvt 1 0.35 $name.za $name.yp $name.tl $name.tl] \
-        [list ${name}.mb pfet_01v8_lvt 1 0.35 $name.z $name.yn $name.tl $name.tl]]
     set caps [list \
         [list ${name}.ccp 7.6 ramp_p $name.xp] \
         [list ${name}.ctp $wt ta $name.xp] \
@@ -197,11 +198,11 @@ proc detector {name wt wd out} {
         [list ${name}.cdn $wd $name.xn vss] \
         [list ${name}.ctn $wt tb $name.xn] \
         [list ${name}.ccn 7.6 ramp_n $name.xn]]
-    return [list $n $p $tail $caps]
+    return [list $n $p $tail $rest $caps]
 }
 
-lassign [detector start 1 2.46 start_b] start_n start_p start_tail start_caps
-lassign [detector stop 2.46 1 stop_b] stop_n stop_p stop_tail stop_caps
+lassign [detector start 1 2.46 start_b] start_n start_p start_tail start_rest start_caps
+lassign [detector stop 2.46 1 stop_b] stop_n stop_p stop_tail stop_rest stop_caps
 
 # trim switches, the p side mirrored on the n side
 set switches_p {}
@@ -256,21 +257,15 @@ for {set row 0} {$row < 3} {incr row} {
     lappend bank [list $left $right]
 }
 
-set caps_p [list {tla 4.85 ta vss}]
-set caps_n [list {tlb 4.85 tb vss}]
-foreach c [lrange $start_caps 0 2] {lappend caps_p $c}
-foreach c [lrange $stop_caps 0 2] {lappend caps_p $c}
-foreach c [lrange $stop_caps 3 5] {lappend caps_n $c}
-foreach c [lrange $start_caps 3 5] {lappend caps_n $c}
-set caps_p [lreverse $caps_p]
-set caps_n $caps_n
-
-# place a row of groups left to right from x = 0, mirrored groups drawn sideways
-proc place_mim {group mirror cursor} {
+# place a row of parts left to right, mirrored parts drawn sideways
+proc place_mim {group mirror cursor {direction down}} {
     global drawn
     set placed {}
     foreach part $group {
-        lassign $part name w top bottom
+        lassign $part name w top bottom flip
+        if {$flip eq ""} {
+            set flip $mirror
+        }
         set cell [mim_cell $w]
         set g [dict get $drawn $cell]
         lassign [dict get $g plate] x1 y1 x2 y2
@@ -278,13 +273,13 @@ proc place_mim {group mirror cursor} {
         set y [expr {-$y1}]
         lassign [center [dict get $g top]] tx ty
         lassign [center [dict get $g bottom]] bx by
-        if {$mirror} {
+        if {$flip} {
             set tx [expr {$x1 + $x2 - $tx}]
             set bx [expr {$x1 + $x2 - $bx}]
         }
-        lappend placed [dict create cell $cell x $x y $y mirror $mirror \
-            pins [list [list $top [expr {$x + $tx}] [expr {$y + $ty}] down metal4] \
-                       [list $bottom [expr {$x + $bx}] [expr {$y + $by}] down metal4]] \
+        lappend placed [dict create cell $cell x $x y $y mirror $flip \
+            pins [list [list $top [expr {$x + $tx}] [expr {$y + $ty}] $direction metal4] \
+                       [list $bottom [expr {$x + $bx}] [expr {$y + $by}] $direction metal4]] \
             x1 $cursor x2 [expr {$cursor + $x2 - $x1}] y2 [expr {$y2 - $y1}]]
         set cursor [expr {$cursor + $x2 - $x1 + 1.3}]
     }
@@ -328,52 +323,96 @@ proc place_mos {group gate_layer cursor} {
 
 set layout {}
 
-# bank rows
-foreach halves $bank {
+# Bank rows, each centred on the mirror axis. The trim switches sit between the second and
+# third rows, and the third row, which holds the small bits, reaches up to their channel.
+set bank_rows {}
+foreach halves $bank direction {down down up} {
     lassign $halves left right
-    lassign [place_mim $left 0 0] a cursor
-    lassign [place_mim $right 1 [expr {$cursor + 0.4}]] b cursor
-    lappend layout [list mim [concat $a $b] [expr {$cursor - 1.3}]]
+    lassign [place_mim $left 0 0 $direction] a cursor
+    lassign [place_mim $right 1 [expr {$cursor + 0.4}] $direction] b cursor
+    set width [expr {$cursor - 1.3}]
+    lappend bank_rows [list mim [concat $a $b] $width {} [expr {-$width / 2.0}]]
 }
+set half [expr {[lindex $bank_rows 2 2] / 2.0}]
+lassign [place_mos [lreverse $switches_p] metal2 0] a width
+lassign [place_mos [lreverse $switches_p] metal2 [expr {3.0 - $half}]] left_switches
+lassign [place_mos $switches_n metal2 [expr {$half - 3.0 - $width}]] right_switches
+set switch_row [list mos [concat $left_switches $right_switches] 0 \
+    [list [list [lindex $left_switches 0] vss] [list [lindex $right_switches 0] vss]] 0]
+lappend layout [lindex $bank_rows 0] [lindex $bank_rows 1] $switch_row [lindex $bank_rows 2]
 
-# threshold, detector and fixed capacitors
-lassign [place_mim $caps_p 0 0] a cursor
-lassign [place_mim $caps_n 1 [expr {$cursor + 0.4}]] b cursor
-lappend layout [list mim [concat $a $b] [expr {$cursor - 1.3}]]
-
-# nmos row
-set groups [list $switches_p $start_n $threshold_n $stop_n $switches_n]
+# nmos row, centred, then the detector slices above and below it
+set groups [list $start_n $threshold_n $stop_n]
 set cursor 0
-set placed {}
-set taps {}
+set nmos {}
+set nmos_taps {}
+set slices {}
 foreach group $groups {
+    set begin $cursor
     lassign [place_mos $group metal2 $cursor] a cursor
-    lappend taps [list [lindex $a 0] vss]
-    set placed [concat $placed $a]
+    lappend nmos_taps [list [lindex $a 0] vss]
+    set nmos [concat $nmos $a]
+    lappend slices [list $begin $cursor]
     set cursor [expr {$cursor + 0.4}]
 }
-lappend layout [list mos $placed [expr {$cursor - 1.0}] $taps]
+set nmos_shift [expr {-($cursor - 1.0) / 2.0}]
+set slices [lmap s $slices {
+    list [expr {[lindex $s 0] + $nmos_shift}] [expr {[lindex $s 1] + $nmos_shift}]
+}]
 
-# pmos row, wells apart
-set groups [list [list $start_p vdd] [list $start_tail start.tl] \
-    [list [concat $threshold_p $stop_p] vdd] [list $stop_tail stop.tl]]
-set cursor 0
-set placed {}
-set taps {}
-foreach pair $groups {
-    lassign $pair group body
-    lassign [place_mos $group metal4 $cursor] a cursor
-    lappend taps [list [lindex $a 0] $body [lindex $a end]]
-    set placed [concat $placed $a]
-    set cursor [expr {$cursor + 2.5}]
+# threshold and detector capacitors over their own slices
+set cap_groups [list [list 0 $start_caps] [list 1 {{tla 4.85 ta vss 0} {tlb 4.85 tb vss 1}}] [list 2 $stop_caps]]
+set caps {}
+set cursor -1e9
+foreach item $cap_groups {
+    lassign $item slice group
+    set group [lmap part $group {
+        if {[llength $part] == 4} {
+            lappend part [expr {[string index [lindex $part 0] end] eq "n"}]
+        }
+        set part
+    }]
+    lassign [place_mim $group 0 0] a width
+    set middle [expr {([lindex $slices $slice 0] + [lindex $slices $slice 1]) / 2.0}]
+    set begin [expr {max($middle - $width / 2.0, $cursor)}]
+    lassign [place_mim $group 0 $begin] a cursor
+    set caps [concat $caps $a]
 }
-lappend layout [list mos $placed [expr {$cursor - 3.1}] $taps]
+lappend layout [list mim $caps 0 {} 0]
+lappend layout [list mos $nmos 0 $nmos_taps $nmos_shift]
 
-# rows centred on the mirror axis
+# pmos row under its slices, wells apart
+set slice_groups [list \
+    [list [list $start_p vdd] [list $start_tail start.tl] [list $start_rest vdd]] \
+    [list [list $threshold_p vdd]] \
+    [list [list $stop_p vdd] [list $stop_tail stop.tl] [list $stop_rest vdd]]]
+set cursor -1e9
+set pmos {}
+set pmos_taps {}
+foreach groups $slice_groups slice {0 1 2} {
+    set width 0
+    foreach item $groups {
+        lassign [place_mos [lindex $item 0] metal4 $width] a width
+        set width [expr {$width + 2.5}]
+    }
+    set middle [expr {([lindex $slices $slice 0] + [lindex $slices $slice 1]) / 2.0}]
+    set begin [expr {max($middle - $width / 2.0, $cursor)}]
+    foreach item $groups {
+        lassign $item group body
+        lassign [place_mos $group metal4 $begin] a begin
+        lappend pmos_taps [list [lindex $a 0] $body]
+        set pmos [concat $pmos $a]
+        set begin [expr {$begin + 2.5}]
+    }
+    set cursor $begin
+}
+lappend layout [list mos $pmos 0 $pmos_taps 0]
+
+# rows moved to the mirror axis
 set count [llength $layout]
 for {set r 0} {$r < $count} {incr r} {
     set row [lindex $layout $r]
-    set shift [expr {-[lindex $row 2] / 2.0}]
+    set shift [lindex $row 4]
     set parts {}
     foreach part [lindex $row 1] {
         dict set part x [expr {[dict get $part x] + $shift}]
@@ -415,29 +454,62 @@ for {set r 0} {$r < $count} {incr r} {
     }
 }
 
+# Bank tops reach a metal4 strap above their row instead of a channel track, which keeps
+# the ramps away from the bottom-plate tracks.
+set straps {}
+foreach r {0 1 3} {
+    set parts {}
+    foreach part [lindex $layout $r 1] {
+        set pins {}
+        foreach pin [dict get $part pins] {
+            if {[lindex $pin 0] in {ramp_p ramp_n}} {
+                lappend straps [list $r {*}[lrange $pin 0 2]]
+            } else {
+                lappend pins $pin
+            }
+        }
+        dict set part pins $pins
+        lappend parts $part
+    }
+    lset layout $r 1 $parts
+}
+
 # pins by channel: row r reaches channel r below it and channel r - 1 above it
 set channels [dict create]
-set edge_left 1e9
-set edge_right -1e9
+set reach [dict create]
+set metal4_stubs [dict create]
 for {set r 0} {$r < $count} {incr r} {
+    set low 1e9
+    set high -1e9
     foreach part [lindex $layout $r 1] {
         foreach pin [dict get $part pins] {
-            lassign $pin net x y direction
+            lassign $pin net x y direction layer
             set c [expr {$direction eq "down" ? $r : $r - 1}]
             dict lappend channels $c $net $x
-            set edge_left [expr {min($edge_left, $x)}]
-            set edge_right [expr {max($edge_right, $x)}]
+            set low [expr {min($low, $x - 1.0)}]
+            set high [expr {max($high, $x + 1.0)}]
+            if {$layer eq "metal4"} {
+                dict lappend metal4_stubs $r $x
+            }
+        }
+        if {[dict exists $part ring]} {
+            set low [expr {min($low, [lindex [dict get $part ring] 0] - 1.0)}]
+            set high [expr {max($high, [lindex [dict get $part ring] 2])}]
+        } else {
+            set low [expr {min($low, [dict get $part x1])}]
+            set high [expr {max($high, [dict get $part x2])}]
         }
     }
+    dict set reach $r [list $low $high]
 }
 foreach tap $taps {
     lassign $tap r net ring
-    set x [expr {[lindex $ring 0] - 0.5}]
-    dict lappend channels $r $net $x
-    set edge_left [expr {min($edge_left, $x)}]
+    dict lappend channels $r $net [expr {[lindex $ring 0] - 0.5}]
 }
 
-# nets in more than one channel get a metal4 link beyond the rows, on their own side
+# Nets in more than one channel get a metal4 link. Where every channel lies around the
+# mos rows the link goes between the pins, clear of the metal4 stubs there, and otherwise
+# it runs beyond the rows that it passes, on its own side.
 set where [dict create]
 dict for {c list} $channels {
     foreach {net x} $list {
@@ -445,27 +517,98 @@ dict for {c list} $channels {
     }
 }
 set links [dict create]
-set next_left [expr {$edge_left - 2.0}]
-set next_right [expr {$edge_right + 2.0}]
+set local_x {}
+set side_links {}
+
+# ramp links innermost, from the top strap down to the detector channel
+set ramp_x [dict create]
+foreach net {ramp_p ramp_n} side {-1 1} {
+    set low 1e9
+    set high -1e9
+    for {set r 0} {$r <= 5} {incr r} {
+        lassign [dict get $reach $r] a b
+        set low [expr {min($low, $a)}]
+        set high [expr {max($high, $b)}]
+    }
+    set x [expr {$side < 0 ? $low - 1.0 : $high + 1.0}]
+    dict set ramp_x $net $x
+    lappend side_links [list $x 0 4]
+    dict lappend channels 4 $net $x
+}
 foreach net [lsort [dict keys $where]] {
     set list [dict get $where $net]
     set seen {}
     set sum 0.0
+    set number 0
     foreach {c x} $list {
         if {$c ni $seen} {
             lappend seen $c
         }
         set sum [expr {$sum + $x}]
+        incr number
     }
     if {[llength $seen] < 2} {
         continue
     }
-    if {$sum < 0} {
-        set x $next_left
-        set next_left [expr {$next_left - 0.9}]
-    } else {
-        set x $next_right
-        set next_right [expr {$next_right + 0.9}]
+    set mean [expr {$sum / $number}]
+    set first [tcl::mathfunc::min {*}$seen]
+    set last [tcl::mathfunc::max {*}$seen]
+    set x ""
+    set between_mos 1
+    for {set r [expr {$first + 1}]} {$r <= $last} {incr r} {
+        if {[lindex $layout $r 0] ne "mos"} {
+            set between_mos 0
+        }
+    }
+    if {$between_mos} {
+        set blocked $local_x
+        for {set r $first} {$r <= min($last + 1, $count - 1)} {incr r} {
+            if {[dict exists $metal4_stubs $r]} {
+                set blocked [concat $blocked [dict get $metal4_stubs $r]]
+            }
+        }
+        for {set step 0} {$step < 300} {incr step} {
+            set offset [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.1}]
+            set candidate [expr {round(($mean + $offset) * 100) / 100.0}]
+            set free 1
+            foreach b $blocked {
+                if {abs($candidate - $b) < 0.85} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                set x $candidate
+                lappend local_x $x
+                break
+            }
+        }
+    }
+    if {$x eq ""} {
+        set low 1e9
+        set high -1e9
+        for {set r $first} {$r <= min($last + 1, $count - 1)} {incr r} {
+            lassign [dict get $reach $r] a b
+            set low [expr {min($low, $a)}]
+            set high [expr {max($high, $b)}]
+        }
+        set side [expr {$mean < 0 ? -1 : 1}]
+        set x [expr {$side < 0 ? $low - 1.0 : $high + 1.0}]
+        while 1 {
+            set free 1
+            foreach item $side_links {
+                lassign $item other a b
+                if {abs($other - $x) < 0.85 && $a <= $last && $first <= $b} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            set x [expr {$x + $side * 0.9}]
+        }
+        lappend side_links [list $x $first $last]
     }
     dict set links $net [dict create x $x channels $seen]
     foreach c $seen {
@@ -499,7 +642,7 @@ dict for {c list} $channels {
         lassign $item net a b
         set chosen -1
         for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.45 <= $a} {
+            if {[lindex $ends $t] + 0.9 <= $a} {
                 set chosen $t
                 break
             }
@@ -546,9 +689,9 @@ for {set r 0} {$r < $count} {incr r} {
         set n [dict get $depth $r]
     }
     for {set t 0} {$t < $n} {incr t} {
-        dict set track_y $r $t [expr {$cursor - 0.8 * $t}]
+        dict set track_y $r $t [expr {$cursor - 1.2 * $t}]
     }
-    set cursor [expr {$cursor - 0.8 * $n - 0.3}]
+    set cursor [expr {$cursor - 1.2 * $n + 0.1}]
 }
 
 proc track {c net} {
@@ -674,6 +817,38 @@ foreach tap $taps {
     set ty [track $r $net]
     vertical metal2 $x [expr {$y0 - 0.4}] $ty 0.2
     via2 $x $ty
+}
+
+# ramp straps and their links
+foreach net {ramp_p ramp_n} {
+    set x [dict get $ramp_x $net]
+    set top_y -1e9
+    foreach r {0 1 3} {
+        set high 0
+        foreach part [lindex $layout $r 1] {
+            set high [expr {max($high, [dict get $part y2])}]
+        }
+        if {$r == 3} {
+            set y [expr {[lindex $base $r] - 0.55}]
+        } else {
+            set y [expr {[lindex $base $r] + $high + 0.55}]
+        }
+        set top_y [expr {max($top_y, $y)}]
+        set a $x
+        set b $x
+        foreach strap $straps {
+            lassign $strap row name px py
+            if {$row == $r && $name eq $net} {
+                vertical metal4 $px [expr {$py + [lindex $base $r]}] $y 0.4
+                set a [expr {min($a, $px)}]
+                set b [expr {max($b, $px)}]
+            }
+        }
+        rect metal4 [expr {$a - 0.2}] [expr {$y - 0.25}] [expr {$b + 0.2}] [expr {$y + 0.25}]
+    }
+    set ty [track 4 $net]
+    via3 $x $ty
+    vertical metal4 $x $ty $top_y 0.4
 }
 
 # channel tracks
