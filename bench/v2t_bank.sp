@@ -112,49 +112,59 @@ let codes[1] = 15
 let codes[2] = 16
 let codes[3] = 31
 let window = vector(4)
+let failed = 0
 let cycle = 1
 while cycle < 5
   let from = 50e-9*cycle + 25e-9
   let to = 50e-9*(cycle + 1)
   let code = codes[cycle - 1]
+  let window[cycle - 1] = missing
 
-  * both outputs high at the release, then one falling edge each in the window
+  * both outputs high at the release, then one falling edge each before the next cycle
   let released = missing
+  let start_idle = missing
+  let stop_idle = missing
+  let start_fall = missing
+  let stop_fall = missing
   meas tran released when v(thr)=$&high rise=1 from=$&from to=$&to
   if released > 1e98
     echo "error: no detector release at code $&code"
-    quit 1
+    let failed = 1
+  else
+    meas tran start_idle find v(start_b) at=$&released
+    meas tran stop_idle find v(stop_b) at=$&released
+    meas tran start_fall when v(start_b)=$&half fall=1 from=$&released to=$&to
+    meas tran stop_fall when v(stop_b)=$&half fall=1 from=$&released to=$&to
   end
-  let start_idle = missing
-  let stop_idle = missing
-  meas tran start_idle find v(start_b) at=$&released
-  meas tran stop_idle find v(stop_b) at=$&released
-  if start_idle > 1e98 | stop_idle > 1e98
-    echo "error: no output level at the release at code $&code"
-    quit 1
+  if released < 1e98
+    if start_idle < half | stop_idle < half
+      echo "error: an output was low at the release at code $&code"
+      let failed = 1
+    end
+    if start_fall > 1e98
+      echo "error: no start edge at code $&code"
+      let failed = 1
+    end
+    if stop_fall > 1e98
+      echo "error: no stop edge before the next cycle at code $&code"
+      let failed = 1
+    end
   end
-  if start_idle < half | stop_idle < half
-    echo "error: an output fell before the release at code $&code"
-    quit 1
+  if start_fall < 1e98 & stop_fall < 1e98
+    if stop_fall <= start_fall
+      echo "error: stop came before start at code $&code"
+      let failed = 1
+    else
+      let this_window = 1e9*(stop_fall - start_fall)
+      let window[cycle - 1] = this_window
+      let stop_in_cycle = 1e9*(stop_fall - 50e-9*cycle)
+      echo "code $&code: window $&this_window ns, stop $&stop_in_cycle ns into its cycle"
+    end
   end
-  let start_fall = missing
-  let stop_fall = missing
-  meas tran start_fall when v(start_b)=$&half fall=1 from=$&released to=$&to
-  meas tran stop_fall when v(stop_b)=$&half fall=1 from=$&released to=$&to
-  if start_fall > 1e98
-    echo "error: no start edge at code $&code"
-    quit 1
-  end
-  if stop_fall > 1e98
-    echo "error: no stop edge at code $&code"
-    quit 1
-  end
-  if stop_fall <= start_fall
-    echo "error: stop came before start at code $&code"
-    quit 1
-  end
-  let window[cycle - 1] = 1e9*(stop_fall - start_fall)
   let cycle = cycle + 1
+end
+if failed > 0
+  quit 1
 end
 
 let window_0_ns = window[0]

@@ -167,30 +167,33 @@ proc mim_cell {w} {
 
 # detector pair, one per threshold
 proc detector {name wt wd out} {
-    set n [list \
-        [list ${name}.dzp nfet_01v8_lvt 0.42 0.15 $name.xp thr $name.xp vss] \
-        [list ${name}.azp nfet_01v8_lvt 0.84 0.15 $name.xp thr_b $name.yp vss] \
-        [list ${name}.dp nfet_01v8 0.5 0.15 $name.yp $name.yp vss vss] \
-        [list ${name}.m1p nfet_01v8 2 0.15 $name.yp $name.xp vss vss] \
-        [list ${name}.clamp nfet_01v8 0.42 0.15 $name.za thr_b vss vss] \
-        [list ${name}.nd nfet_01v8 1 0.5 $name.za $name.za vss vss] \
-        [list ${name}.nm nfet_01v8 1 0.5 $name.z $name.za vss vss] \
-        [list ${name}.b1n nfet_01v8 1 0.15 $name.w $name.z vss vss] \
-        [list ${name}.b2n nfet_01v8 0.42 0.15 $out $name.w vss vss] \
-        [list ${name}.m1n nfet_01v8 2 0.15 $name.yn $name.xn vss vss] \
-        [list ${name}.dn nfet_01v8 0.5 0.15 $name.yn $name.yn vss vss] \
-        [list ${name}.azn nfet_01v8_lvt 0.84 0.15 $name.xn thr_b $name.yn vss] \
-        [list ${name}.dzn nfet_01v8_lvt 0.42 0.15 $name.xn thr $name.xn vss]]
-    set p [list \
-        [list ${name}.m2p pfet_01v8 1 1 $name.yp ibias vdd vdd]]
-    set tail [list \
-        [list ${name}.ma pfet_01v8_lvt 1 0.35 $name.za $name.yp $name.tl $name.tl] \
-        [list ${name}.mb pfet_01v8_lvt 1 0.35 $name.z $name.yn $name.tl $name.tl]]
-    set rest [list \
-        [list ${name}.tail pfet_01v8 2 1 $name.tl ibias vdd vdd] \
-        [list ${name}.b1p pfet_01v8 0.42 0.5 $name.w $name.z vdd vdd] \
-        [list ${name}.b2p pfet_01v8 0.84 0.15 $out $name.w vdd vdd] \
-        [list ${name}.m2n pfet_01v8 1 1 $name.yn ibias vdd vdd]]
+    set groups [list \
+        [list vss [list \
+            [list ${name}.dzp nfet_01v8_lvt 0.42 0.15 $name.xp thr $name.xp vss] \
+            [list ${name}.azp nfet_01v8_lvt 0.84 0.15 $name.xp thr_b $name.yp vss] \
+            [list ${name}.dp nfet_01v8 0.5 0.15 $name.yp $name.yp vss vss] \
+            [list ${name}.m1p nfet_01v8 2 0.15 $name.yp $name.xp vss vss]]] \
+        [list vdd [list \
+            [list ${name}.m2p pfet_01v8 1 1 $name.yp ibias vdd vdd]]] \
+        [list $name.tl [list \
+            [list ${name}.ma pfet_01v8_lvt 1 0.35 $name.za $name.yp $name.tl $name.tl] \
+            [list ${name}.mb pfet_01v8_lvt 1 0.35 $name.z $name.yn $name.tl $name.tl]]] \
+        [list vdd [list \
+            [list ${name}.tail pfet_01v8 2 1 $name.tl ibias vdd vdd] \
+            [list ${name}.m2n pfet_01v8 1 1 $name.yn ibias vdd vdd]]] \
+        [list vss [list \
+            [list ${name}.m1n nfet_01v8 2 0.15 $name.yn $name.xn vss vss] \
+            [list ${name}.dn nfet_01v8 0.5 0.15 $name.yn $name.yn vss vss] \
+            [list ${name}.azn nfet_01v8_lvt 0.84 0.15 $name.xn thr_b $name.yn vss] \
+            [list ${name}.dzn nfet_01v8_lvt 0.42 0.15 $name.xn thr $name.xn vss] \
+            [list ${name}.clamp nfet_01v8 0.42 0.15 $name.za thr_b vss vss] \
+            [list ${name}.nd nfet_01v8 1 0.5 $name.za $name.za vss vss] \
+            [list ${name}.nm nfet_01v8 1 0.5 $name.z $name.za vss vss] \
+            [list ${name}.b1n nfet_01v8 1 0.15 $name.w $name.z vss vss] \
+            [list ${name}.b2n nfet_01v8 0.42 0.15 $out $name.w vss vss]]] \
+        [list vdd [list \
+            [list ${name}.b1p pfet_01v8 0.42 0.5 $name.w $name.z vdd vdd] \
+            [list ${name}.b2p pfet_01v8 0.84 0.15 $out $name.w vdd vdd]]]]
     set caps [list \
         [list ${name}.ccp 7.6 ramp_p $name.xp] \
         [list ${name}.ctp $wt ta $name.xp] \
@@ -198,11 +201,11 @@ proc detector {name wt wd out} {
         [list ${name}.cdn $wd $name.xn vss] \
         [list ${name}.ctn $wt tb $name.xn] \
         [list ${name}.ccn 7.6 ramp_n $name.xn]]
-    return [list $n $p $tail $rest $caps]
+    return [list $groups $caps]
 }
 
-lassign [detector start 1 2.46 start_b] start_n start_p start_tail start_rest start_caps
-lassign [detector stop 2.46 1 stop_b] stop_n stop_p stop_tail stop_rest stop_caps
+lassign [detector start 1 2.46 start_b] start_groups start_caps
+lassign [detector stop 2.46 1 stop_b] stop_groups stop_caps
 
 # trim switches, the p side mirrored on the n side
 set switches_p {}
@@ -341,23 +344,27 @@ set switch_row [list mos [concat $left_switches $right_switches] 0 \
     [list [list [lindex $left_switches 0] vss] [list [lindex $right_switches 0] vss]] 0]
 lappend layout [lindex $bank_rows 0] [lindex $bank_rows 1] $switch_row [lindex $bank_rows 2]
 
-# nmos row, centred, then the detector slices above and below it
-set groups [list $start_n $threshold_n $stop_n]
+# One mos row for the detectors and the threshold pair, centred, each net then reaching
+# at most the channel above and the one below, and wells apart.
+set threshold_groups [list [list vss $threshold_n] [list vdd $threshold_p]]
 set cursor 0
-set nmos {}
-set nmos_taps {}
+set devices {}
+set device_taps {}
 set slices {}
-foreach group $groups {
+foreach slice [list $start_groups $threshold_groups $stop_groups] {
     set begin $cursor
-    lassign [place_mos $group metal2 $cursor] a cursor
-    lappend nmos_taps [list [lindex $a 0] vss]
-    set nmos [concat $nmos $a]
-    lappend slices [list $begin $cursor]
-    set cursor [expr {$cursor + 0.4}]
+    foreach item $slice {
+        lassign $item body group
+        lassign [place_mos $group metal2 $cursor] a cursor
+        lappend device_taps [list [lindex $a 0] $body]
+        set devices [concat $devices $a]
+        set cursor [expr {$cursor + 2.5}]
+    }
+    lappend slices [list $begin [expr {$cursor - 2.5}]]
 }
-set nmos_shift [expr {-($cursor - 1.0) / 2.0}]
+set device_shift [expr {-($cursor - 3.1) / 2.0}]
 set slices [lmap s $slices {
-    list [expr {[lindex $s 0] + $nmos_shift}] [expr {[lindex $s 1] + $nmos_shift}]
+    list [expr {[lindex $s 0] + $device_shift}] [expr {[lindex $s 1] + $device_shift}]
 }]
 
 # threshold and detector capacitors over their own slices
@@ -379,34 +386,7 @@ foreach item $cap_groups {
     set caps [concat $caps $a]
 }
 lappend layout [list mim $caps 0 {} 0]
-lappend layout [list mos $nmos 0 $nmos_taps $nmos_shift]
-
-# pmos row under its slices, wells apart
-set slice_groups [list \
-    [list [list $start_p vdd] [list $start_tail start.tl] [list $start_rest vdd]] \
-    [list [list $threshold_p vdd]] \
-    [list [list $stop_p vdd] [list $stop_tail stop.tl] [list $stop_rest vdd]]]
-set cursor -1e9
-set pmos {}
-set pmos_taps {}
-foreach groups $slice_groups slice {0 1 2} {
-    set width 0
-    foreach item $groups {
-        lassign [place_mos [lindex $item 0] metal4 $width] a width
-        set width [expr {$width + 2.5}]
-    }
-    set middle [expr {([lindex $slices $slice 0] + [lindex $slices $slice 1]) / 2.0}]
-    set begin [expr {max($middle - $width / 2.0, $cursor)}]
-    foreach item $groups {
-        lassign $item group body
-        lassign [place_mos $group metal4 $begin] a begin
-        lappend pmos_taps [list [lindex $a 0] $body]
-        set pmos [concat $pmos $a]
-        set begin [expr {$begin + 2.5}]
-    }
-    set cursor $begin
-}
-lappend layout [list mos $pmos 0 $pmos_taps 0]
+lappend layout [list mos $devices 0 $device_taps $device_shift]
 
 # rows moved to the mirror axis
 set count [llength $layout]
@@ -525,7 +505,7 @@ set ramp_x [dict create]
 foreach net {ramp_p ramp_n} side {-1 1} {
     set low 1e9
     set high -1e9
-    for {set r 0} {$r <= 5} {incr r} {
+    for {set r 0} {$r <= 4} {incr r} {
         lassign [dict get $reach $r] a b
         set low [expr {min($low, $a)}]
         set high [expr {max($high, $b)}]
@@ -594,6 +574,13 @@ foreach net [lsort [dict keys $where]] {
         }
         set side [expr {$mean < 0 ? -1 : 1}]
         set x [expr {$side < 0 ? $low - 1.0 : $high + 1.0}]
+
+        # outside the ramp links, whose straps run inwards from them
+        if {$side < 0} {
+            set x [expr {min($x, [dict get $ramp_x ramp_p] - 0.9)}]
+        } else {
+            set x [expr {max($x, [dict get $ramp_x ramp_n] + 0.9)}]
+        }
         while 1 {
             set free 1
             foreach item $side_links {
@@ -616,9 +603,11 @@ foreach net [lsort [dict keys $where]] {
     }
 }
 
-# tracks by left edge, one net a track segment
+# Tracks are filled shortest net first, from the side where the mos stubs come in, so the
+# detector's own nets stay near their devices and the long nets lie outside them.
 set tracks [dict create]
 set depth [dict create]
+set mos_row [expr {[llength $layout] - 1}]
 dict for {c list} $channels {
     set span [dict create]
     foreach {net x} $list {
@@ -635,27 +624,41 @@ dict for {c list} $channels {
         if {$b - $a < 0.3} {
             set b [expr {$a + 0.3}]
         }
-        lappend intervals [list $net [expr {$a - 0.25}] [expr {$b + 0.25}]]
+        lappend intervals [list $net [expr {$a - 0.25}] [expr {$b + 0.25}] [expr {$b - $a}]]
     }
-    set ends {}
-    foreach item [lsort -real -index 1 $intervals] {
+    set used {}
+    foreach item [lsort -real -index 3 $intervals] {
         lassign $item net a b
         set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.9 <= $a} {
+        for {set t 0} {$t < [llength $used]} {incr t} {
+            set free 1
+            foreach other [lindex $used $t] {
+                lassign $other c1 c2
+                if {$a < $c2 + 0.9 && $c1 < $b + 0.9} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
                 set chosen $t
                 break
             }
         }
         if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $b
-        } else {
-            lset ends $chosen $b
+            set chosen [llength $used]
+            lappend used {}
         }
+        lset used $chosen [concat [lindex $used $chosen] [list [list $a $b]]]
         dict set tracks $c $net [list $chosen $a $b]
     }
-    dict set depth $c [llength $ends]
+    set n [llength $used]
+    dict set depth $c $n
+    if {$c == $mos_row - 1} {
+        dict for {net item} [dict get $tracks $c] {
+            lset item 0 [expr {$n - 1 - [lindex $item 0]}]
+            dict set tracks $c $net $item
+        }
+    }
 }
 
 # heights from the top down
@@ -793,11 +796,15 @@ for {set r 0} {$r < $count} {incr r} {
                 } else {
                     lappend spans [list $body {*}$box]
                 }
+            } else {
+                lappend spans {}
             }
         }
         foreach span $spans {
-            lassign $span name e1 e2 e3 e4
-            rect nwell $e1 $e2 $e3 $e4
+            if {[llength $span]} {
+                lassign $span name e1 e2 e3 e4
+                rect nwell $e1 $e2 $e3 $e4
+            }
         }
     }
 }
