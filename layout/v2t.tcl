@@ -289,7 +289,7 @@ proc place_mim {group mirror cursor {direction down}} {
     return [list $placed $cursor]
 }
 
-proc place_mos {group gate_layer cursor} {
+proc place_mos {group gate_layer cursor {gate_direction up}} {
     global drawn
     set placed {}
     set first 1
@@ -316,7 +316,7 @@ proc place_mos {group gate_layer cursor} {
             ring [list [expr {$x + $r1}] 0 [expr {$x + $r2}] [expr {$s2 - $s1}]] \
             well [dict get $g well] haswell [dict get $g haswell] \
             gatebox [dict get $g gate] sourcebox [dict get $g source] drainbox [dict get $g drain] \
-            pins [list [list $gate [expr {$x + $gx}] [expr {$y + $gy}] up $gate_layer] \
+            pins [list [list $gate [expr {$x + $gx}] [expr {$y + $gy}] $gate_direction $gate_layer] \
                        [list $source [expr {$x + $sstub}] -0.4 down metal2 [expr {$x + $sx}]] \
                        [list $drain [expr {$x + $dstub}] -0.4 down metal2 [expr {$x + $dx}]]]]
         set cursor [expr {$x + max($r2, $dstub + 0.16) + 0.6}]
@@ -344,8 +344,8 @@ set switch_row [list mos [concat $left_switches $right_switches] 0 \
     [list [list [lindex $left_switches 0] vss] [list [lindex $right_switches 0] vss]] 0]
 lappend layout [lindex $bank_rows 0] [lindex $bank_rows 1] $switch_row [lindex $bank_rows 2]
 
-# One mos row for the detectors and the threshold pair, centred, each net then reaching
-# at most the channel above and the one below, and wells apart.
+# One mos row for the detectors and the threshold pair, centred. Gates also go down, over
+# their devices on metal2, so that a detector's inner nets meet in the channel below.
 set threshold_groups [list [list vss $threshold_n] [list vdd $threshold_p]]
 set cursor 0
 set devices {}
@@ -355,7 +355,7 @@ foreach slice [list $start_groups $threshold_groups $stop_groups] {
     set begin $cursor
     foreach item $slice {
         lassign $item body group
-        lassign [place_mos $group metal2 $cursor] a cursor
+        lassign [place_mos $group metal2 $cursor down] a cursor
         lappend device_taps [list [lindex $a 0] $body]
         set devices [concat $devices $a]
         set cursor [expr {$cursor + 2.5}]
@@ -749,8 +749,11 @@ for {set r 0} {$r < $count} {incr r} {
             set c [expr {$direction eq "down" ? $r : $r - 1}]
             set ty [track $c $net]
             set py [expr {$py + $y0}]
-            if {[lindex $row 0] eq "mos" && $direction eq "down"} {
+            if {[lindex $row 0] eq "mos" && [llength $pin] > 5} {
                 set py [expr {$y0 - 0.4}]
+            } elseif {[lindex $row 0] eq "mos"} {
+                lassign [dict get $part gatebox] g1 g2 g3 g4
+                set py [expr {$y + $g2 + 0.16}]
             }
             if {$layer eq "metal2"} {
                 vertical metal2 $px $py $ty 0.2
