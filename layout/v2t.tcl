@@ -336,12 +336,38 @@ foreach halves $bank direction {down down up} {
     set width [expr {$cursor - 1.3}]
     lappend bank_rows [list mim [concat $a $b] $width {} [expr {-$width / 2.0}]]
 }
-set half [expr {[lindex $bank_rows 2 2] / 2.0}]
-lassign [place_mos [lreverse $switches_p] metal2 0] a width
-lassign [place_mos [lreverse $switches_p] metal2 [expr {3.0 - $half}]] left_switches
-lassign [place_mos $switches_n metal2 [expr {$half - 3.0 - $width}]] right_switches
-set switch_row [list mos [concat $left_switches $right_switches] 0 \
-    [list [list [lindex $left_switches 0] vss] [list [lindex $right_switches 0] vss]] 0]
+
+# each switch under the mean of its own units in the third row, the n side mirrored
+set shift [lindex $bank_rows 2 4]
+set cursor $shift
+set switch_parts {}
+set switch_taps {}
+foreach switch [concat [lrange $switches_p 0 0] [lreverse [lrange $switches_p 1 end]]] {
+    set drain [lindex $switch 4]
+    set xs {}
+    foreach part [lindex $bank_rows 2 1] {
+        foreach pin [dict get $part pins] {
+            if {[lindex $pin 0] eq $drain} {
+                lappend xs [expr {[lindex $pin 1] + $shift}]
+            }
+        }
+    }
+    lassign [place_mos [list $switch] metal2 0] a width
+    set begin $cursor
+    if {[llength $xs]} {
+        set begin [expr {max($cursor, [tcl::mathop::+ {*}$xs] / [llength $xs] - $width / 2.0)}]
+    }
+    set begin [expr {min($begin, -0.3 - $width)}]
+    lassign [place_mos [list $switch] metal2 $begin] a cursor
+    lappend switch_parts {*}$a
+    lappend switch_taps [list [lindex $a 0] vss]
+    set mirror [lsearch -inline -index 0 $switches_n [string replace [lindex $switch 0] end end n]]
+    lassign [place_mos [list $mirror] metal2 [expr {-$cursor}]] a
+    lappend switch_parts {*}$a
+    lappend switch_taps [list [lindex $a 0] vss]
+    set cursor [expr {$cursor + 0.4}]
+}
+set switch_row [list mos $switch_parts 0 $switch_taps 0]
 lappend layout [lindex $bank_rows 0] [lindex $bank_rows 1] $switch_row [lindex $bank_rows 2]
 
 # One mos row for the detectors and the threshold pair, centred. Gates also go down, over
@@ -577,9 +603,9 @@ foreach net [lsort [dict keys $where]] {
 
         # outside the ramp links, whose straps run inwards from them
         if {$side < 0} {
-            set x [expr {min($x, [dict get $ramp_x ramp_p] - 0.9)}]
+            set x [expr {min($x, [dict get $ramp_x ramp_p] - 3.0)}]
         } else {
-            set x [expr {max($x, [dict get $ramp_x ramp_n] + 0.9)}]
+            set x [expr {max($x, [dict get $ramp_x ramp_n] + 3.0)}]
         }
         while 1 {
             set free 1
