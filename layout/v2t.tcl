@@ -226,10 +226,6 @@ set threshold_p {
     {tbd pfet_01v8 1 0.15 tb vdd vdd vdd}
 }
 
-# rows from the top down, each a list of groups, a group sharing one tap ring or well
-set rows {}
-set pins {}
-
 # bank units, p half left and n half a mirror image on the right
 set order {}
 foreach {bit count} {4 16 3 8 2 4 1 2 0 1 h 1 m 1} {
@@ -237,7 +233,7 @@ foreach {bit count} {4 16 3 8 2 4 1 2 0 1 h 1 m 1} {
         lappend order $bit
     }
 }
-proc unit {side bit} {
+proc bank_unit {side bit} {
     switch $bit {
         h {return [list bh$side 1.9 ramp_$side bm$side]}
         m {return [list bm$side 1.9 bm$side bh$side]}
@@ -250,8 +246,8 @@ for {set row 0} {$row < 3} {incr row} {
     set right {}
     for {set i 0} {$i < 11} {incr i} {
         set bit [lindex $order [expr {$row * 11 + $i}]]
-        set left [linsert $left 0 [unit p $bit]]
-        lappend right [unit n $bit]
+        set left [linsert $left 0 [bank_unit p $bit]]
+        lappend right [bank_unit n $bit]
     }
     if {$row == 1} {
         lappend left {clp 8.8 ramp_p vss}
@@ -289,7 +285,7 @@ proc place_mim {group mirror cursor {direction down}} {
     return [list $placed $cursor]
 }
 
-proc place_mos {group gate_layer cursor {gate_direction up}} {
+proc place_mos {group cursor {gate_direction up}} {
     global drawn
     set placed {}
     set first 1
@@ -312,11 +308,11 @@ proc place_mos {group gate_layer cursor {gate_direction up}} {
         set x [expr {$cursor - $left}]
         set y [expr {-$s1}]
         lappend placed [dict create cell $cell x $x y $y name $name body $body \
-            gate_layer $gate_layer model $model \
+            model $model \
             ring [list [expr {$x + $r1}] 0 [expr {$x + $r2}] [expr {$s2 - $s1}]] \
             well [dict get $g well] haswell [dict get $g haswell] \
             gatebox [dict get $g gate] sourcebox [dict get $g source] drainbox [dict get $g drain] \
-            pins [list [list $gate [expr {$x + $gx}] [expr {$y + $gy}] $gate_direction $gate_layer] \
+            pins [list [list $gate [expr {$x + $gx}] [expr {$y + $gy}] $gate_direction metal2] \
                        [list $source [expr {$x + $sstub}] -0.4 down metal2 [expr {$x + $sx}]] \
                        [list $drain [expr {$x + $dstub}] -0.4 down metal2 [expr {$x + $dx}]]]]
         set cursor [expr {$x + max($r2, $dstub + 0.16) + 0.6}]
@@ -352,17 +348,17 @@ foreach switch [concat [lrange $switches_p 0 0] [lreverse [lrange $switches_p 1 
             }
         }
     }
-    lassign [place_mos [list $switch] metal2 0] a width
+    lassign [place_mos [list $switch] 0] a width
     set begin $cursor
     if {[llength $xs]} {
         set begin [expr {max($cursor, [tcl::mathop::+ {*}$xs] / [llength $xs] - $width / 2.0)}]
     }
     set begin [expr {min($begin, -0.3 - $width)}]
-    lassign [place_mos [list $switch] metal2 $begin] a cursor
+    lassign [place_mos [list $switch] $begin] a cursor
     lappend switch_parts {*}$a
     lappend switch_taps [list [lindex $a 0] vss]
     set mirror [lsearch -inline -index 0 $switches_n [string replace [lindex $switch 0] end end n]]
-    lassign [place_mos [list $mirror] metal2 [expr {-$cursor}]] a
+    lassign [place_mos [list $mirror] [expr {-$cursor}]] a
     lappend switch_parts {*}$a
     lappend switch_taps [list [lindex $a 0] vss]
     set cursor [expr {$cursor + 0.4}]
@@ -381,7 +377,7 @@ foreach slice [list $start_groups $threshold_groups $stop_groups] {
     set begin $cursor
     foreach item $slice {
         lassign $item body group
-        lassign [place_mos $group metal2 $cursor down] a cursor
+        lassign [place_mos $group $cursor down] a cursor
         lappend device_taps [list [lindex $a 0] $body]
         set devices [concat $devices $a]
         set cursor [expr {$cursor + 2.5}]
@@ -513,8 +509,8 @@ foreach tap $taps {
     dict lappend channels $r $net [expr {[lindex $ring 0] - 0.5}]
 }
 
-# Nets in more than one channel get a metal4 link. Where every channel lies around the
-# mos rows the link goes between the pins, clear of the metal4 stubs there, and otherwise
+# Nets in more than one channel get a metal4 link. Where only mos rows lie between its
+# channels the link goes between the pins, clear of the metal4 stubs there, and otherwise
 # it runs beyond the rows that it passes, on its own side.
 set where [dict create]
 dict for {c list} $channels {
@@ -689,7 +685,6 @@ dict for {c list} $channels {
 
 # heights from the top down
 proc row_extent {row} {
-    global drawn
     set top 0
     set bottom 0
     foreach part [lindex $row 1] {
@@ -746,16 +741,11 @@ for {set r 0} {$r < $count} {incr r} {
         }
 
         if {[lindex $row 0] eq "mos"} {
-            # gate contact, stacked to metal4 where the channel above is entered on metal4
+            # gate contact
             lassign [dict get $part gatebox] g1 g2 g3 g4
             set gx [expr {$x + ($g1 + $g3) / 2.0}]
             set gy [expr {$y + $g2 + 0.16}]
             via1 $gx $gy
-            if {[dict get $part gate_layer] eq "metal4"} {
-                via2 $gx $gy
-                via3 $gx $gy
-                rect metal3 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.45}]
-            }
 
             # source and drain down past the ring, jogged out to their stubs
             foreach key {sourcebox drainbox} index {1 2} {
