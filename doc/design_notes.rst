@@ -604,6 +604,62 @@ The core's block bench loads each output with 200 fF alone, so its schematic gai
 (3.46) lies 17% above the whole circuit's at code 16 (2.965, ``function``, schematic), whose
 outputs also carry the next stage's switch and the comparator's hold switches.
 
+V2T layout
+----------
+
+The v2t is drawn by layout/v2t.tcl from the kit's device generators and wired by channels:
+metal 2 stubs from the transistors, metal 4 stubs from the capacitors, metal 3 tracks and
+metal 4 links. The trim bank fills three rows of 1.9 um units, the p half on the left and the n
+half a mirror image, with the fixed ramp capacitors at the centre of the middle row. The unit
+tops reach metal 4 straps, and each trim switch sits under its own units between the second and
+third rows. The two detector pairs are drawn alike, each under its own capacitors. The layout
+passes DRC and LVS (88 devices, 17 ports) and extracts 559 fF of wiring on 13428 um2
+(``signoff run signoff/v2t.toml``).
+
+Failures met while drawing it:
+
+* The first layout had 1481 MIM-to-metal 3 spacing errors (capm.11, 1.34 um), n-well spacing
+  errors between pmos groups and metal 3 pieces under the minimum area. Units are now 1.3 um
+  apart, the first track is 2 um from a capacitor row, each group of one body gets one well, and
+  no track is shorter than 0.8 um.
+* Magic loaded the cells of an earlier run and drew over them, which shorted every port. The
+  script now empties its own cell folder first.
+* On the first extraction no start edge was found at code 0 (typical). Detector nodes carried 45
+  to 60 fF, for example 53.5 fF on xstart_yp, 20.6 fF of it to xstart_yn, from tracks that ran
+  to links beyond the rows. Links now go between the pins wherever only transistor rows lie
+  between their channels, and the tracks are filled shortest net first, nearest the devices.
+* The ramps carried 105 to 112 fF and the windows grew by about 2 ns, because the bank tops ran
+  on channel tracks beside the bottom-plate tracks. Metal 4 straps over the rows brought this to
+  80 fF.
+* With the edge search stretched by 12 ns (scratch copy, typical, extracted), the step at the
+  15 to 16 carry was 1.71 mean code steps. The small bits carried more bottom-plate wiring per
+  unit (3.3 fF for b0p against 1.7 fF a unit on b4p), and the b4 link ran beside the ramp link.
+  With each switch under its own units and the side links 3 um clear of the ramp links, the step
+  came to 1.14 (typical), 1.00 (slow) and 1.22 (fast), against 0.94, 0.91 and 0.98 on the
+  schematic.
+
+The v2t_carry_step row is still unmet, because on the extracted layout the code-31 stop comes
+50.40 ns (typical), 51.36 ns (slow) and 50.93 ns (fast) into its cycle, after the next clock
+edge, against 42.71, 43.28 and 42.79 ns on the schematic (``v2t_bank`` bench, signoff run and
+schematic runs). In scratch copies of the typical run with groups of wiring capacitance removed,
+the code-31 stop came at 42.72 ns with no wiring, 45.91 ns without the detectors' inner-node
+wiring, 48.55 ns without the ramp wiring, 49.17 ns without the detector-input wiring and 49.60 ns
+without the bottom-plate wiring. The detector's first stage and comparator run at about 1 uA a
+branch, so 8 to 11 fF on yp, yn, za and z delays both pairs by several nanoseconds, and the stop
+pair more, on the flatter ramp at V2. The detector inputs also carry the bottom plates of the
+7.6 um input capacitors, about 6 fF each, and the ramps 80 fF of wiring against the 10 fF
+estimate of the top netlist.
+
+With both blocks drawn in the whole circuit (scratch change of nastrel.toml, v2t wire loads
+taken out), the ``function`` bench gave 3.079 at typical, 3.226 at slow and 2.974 at fast at
+code 16 (extracted core and v2t), but the ``stop_time`` bench at fast found the code-31 stop
+after the end of its cycle, and the ``v2t`` bench at typical found no stop edge at 1.7 V and
+85 C within its cycle, with the nets of the flat extraction. Even a layout with no wiring on the
+detectors' inner nodes leaves the code-31 stop past 45 ns, so the cause is the detector, whose
+speed already misses the v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its
+estimated wire loads until the detector is redesigned, and the drawn v2t is judged by its own
+configuration.
+
 Trimmed gain over mismatch
 --------------------------
 
