@@ -38,7 +38,9 @@ iprobe_replica_spn 0 xdut.xrep.spn dc 0 ac 0
 iref_frozen vdd iref_frozen 10u
 xbias_frozen iref_frozen 0 frozen_vbn frozen_vbp frozen_vcm frozen_ibias vdd 0 bias
 
-* frozen core in amplification, gates and outputs held, sources fed with their currents
+* Frozen core in amplification, gates and outputs held. Each source is first held at its level
+* in the transient through 1 mohm, which gives its device's current. For .noise that current is
+* fed in and the resistor raised to 1 Tohm, so the batteries still degenerate the pairs.
 xcore_frozen core_plate_p core_plate_n core_out_p core_out_n frozen_vbn frozen_vbp frozen_vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 cdl_core
 vcore_plate_p core_plate_p 0 0.8
 vcore_plate_n core_plate_n 0 0.8
@@ -48,10 +50,18 @@ vcore_gnp xcore_frozen.gnp 0 0.5
 vcore_gnn xcore_frozen.gnn 0 0.5
 vcore_gpp xcore_frozen.gpp 0 0.7
 vcore_gpn xcore_frozen.gpn 0 0.7
-icore_snp xcore_frozen.snp 0 1u
-icore_snn xcore_frozen.snn 0 1u
-icore_spp vdd xcore_frozen.spp 1u
-icore_spn vdd xcore_frozen.spn 1u
+vcore_snp core_hold_snp 0 0.3
+vcore_snn core_hold_snn 0 0.3
+vcore_spp core_hold_spp 0 1.3
+vcore_spn core_hold_spn 0 1.3
+rcore_snp core_hold_snp xcore_frozen.snp 1m noisy=0
+rcore_snn core_hold_snn xcore_frozen.snn 1m noisy=0
+rcore_spp core_hold_spp xcore_frozen.spp 1m noisy=0
+rcore_spn core_hold_spn xcore_frozen.spn 1m noisy=0
+icore_snp xcore_frozen.snp 0 0
+icore_snn xcore_frozen.snn 0 0
+icore_spp vdd xcore_frozen.spp 0
+icore_spn vdd xcore_frozen.spn 0
 hcore_p core_sense_p 0 vcore_out_p 1
 hcore_n core_sense_n 0 vcore_out_n 1
 
@@ -75,10 +85,42 @@ vdetector_ramp_p detector_ramp_p 0 0.9
 vdetector_ramp_n detector_ramp_n 0 0.9
 xv2t_zero detector_ramp_p detector_ramp_n c0 c1 c2 c3 c4 ch 0 vdd 0 vdd frozen_ibias zero_stop_b zero_start_b vdd 0 v2t
 xv2t_cross detector_ramp_p detector_ramp_n c0 c1 c2 c3 c4 ch 0 vdd vdd 0 frozen_ibias cross_stop_b cross_start_b vdd 0 v2t
-vcross_start_p xv2t_cross.xstart.xp 0 0.65
-vcross_start_n xv2t_cross.xstart.xn 0 0.65
-vcross_stop_p xv2t_cross.xstop.xp 0 0.65
-vcross_stop_n xv2t_cross.xstop.xn 0 0.65
+vcross_start_p cross_start_p 0 0.65
+vcross_start_n cross_start_n 0 0.65
+vcross_stop_p cross_stop_p 0 0.65
+vcross_stop_n cross_stop_n 0 0.65
+
+* Detector nodes are reached through 0 V in their nested form (xstart.xp) and in the flat form of
+* an extracted v2t (xstart_xp). The form that is not in the netlist is a node of its own with
+* nothing else on it, so the bench runs on either.
+vnested_start_p start_p xdut.xv2t.xstart.xp 0
+vnested_start_n start_n xdut.xv2t.xstart.xn 0
+vnested_stop_p stop_p xdut.xv2t.xstop.xp 0
+vnested_stop_n stop_n xdut.xv2t.xstop.xn 0
+vnested_zero_start_p zero_start_p xv2t_zero.xstart.xp 0
+vnested_zero_start_n zero_start_n xv2t_zero.xstart.xn 0
+vnested_zero_stop_p zero_stop_p xv2t_zero.xstop.xp 0
+vnested_zero_stop_n zero_stop_n xv2t_zero.xstop.xn 0
+vnested_cross_start_p cross_start_p xv2t_cross.xstart.xp 0
+vnested_cross_start_n cross_start_n xv2t_cross.xstart.xn 0
+vnested_cross_stop_p cross_stop_p xv2t_cross.xstop.xp 0
+vnested_cross_stop_n cross_stop_n xv2t_cross.xstop.xn 0
+vnested_cross_start_z cross_start_z xv2t_cross.xstart.z 0
+vnested_cross_stop_z cross_stop_z xv2t_cross.xstop.z 0
+vflat_start_p start_p xdut.xv2t.xstart_xp 0
+vflat_start_n start_n xdut.xv2t.xstart_xn 0
+vflat_stop_p stop_p xdut.xv2t.xstop_xp 0
+vflat_stop_n stop_n xdut.xv2t.xstop_xn 0
+vflat_zero_start_p zero_start_p xv2t_zero.xstart_xp 0
+vflat_zero_start_n zero_start_n xv2t_zero.xstart_xn 0
+vflat_zero_stop_p zero_stop_p xv2t_zero.xstop_xp 0
+vflat_zero_stop_n zero_stop_n xv2t_zero.xstop_xn 0
+vflat_cross_start_p cross_start_p xv2t_cross.xstart_xp 0
+vflat_cross_start_n cross_start_n xv2t_cross.xstart_xn 0
+vflat_cross_stop_p cross_stop_p xv2t_cross.xstop_xp 0
+vflat_cross_stop_n cross_stop_n xv2t_cross.xstop_xn 0
+vflat_cross_start_z cross_start_z xv2t_cross.xstart_z 0
+vflat_cross_stop_z cross_stop_z xv2t_cross.xstop_z 0
 
 .control
 set num_threads=1
@@ -104,17 +146,19 @@ end
 foreach name core_integral before_integral between_integral zero_start zero_stop cross_start cross_stop
   let $name = missing
 end
-foreach name source_core_n source_core_p source_replica_n source_replica_p frozen_error
+foreach name source_core_np source_core_nn source_core_pp source_core_pn drain_core_np drain_core_nn drain_core_pp drain_core_pn
+  let $name = missing
+end
+foreach name source_replica_n source_replica_p frozen_error core_rate
   let $name = missing
 end
 
 * one cycle of the whole circuit
 save v(vdd) v(out_p) v(out_n) v(in_p) v(in_n) v(temperature) xdut.amp xdut.thr xdut.sh xdut.shc xdut.s_p xdut.s_n xdut.ramp_p xdut.ramp_n
-save xdut.xv2t.xstart.xp xdut.xv2t.xstart.xn xdut.xv2t.xstop.xp xdut.xv2t.xstop.xn
+save start_p start_n stop_p stop_n
 save xdut.xcore.gnp xdut.xcore.gnn xdut.xcore.gpp xdut.xcore.gpn xdut.xrep.gnp xdut.xrep.gnn xdut.xrep.gpp xdut.xrep.gpn
-save xdut.xcore.snp xdut.xcore.spp xdut.xrep.snp xdut.xrep.spp
-save @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmnn.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[id]
+save xdut.xcore.snp xdut.xcore.snn xdut.xcore.spp xdut.xcore.spn xdut.xrep.snp xdut.xrep.spp
+save xdut.xcore.dnp xdut.xcore.dnn xdut.xcore.dpp xdut.xcore.dpn
 save @m.xdut.xrep.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrep.xmnn.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xrep.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xrep.xmpn.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 51n 0 1n
@@ -176,8 +220,8 @@ let const.step_p = abs(replica_p_after - replica_p_before)
 * thresholds from the release, where the detector inputs come back to their released difference
 let ramp = v(xdut.ramp_p) - v(xdut.ramp_n)
 let slope = deriv(ramp)
-let start_inputs = v(xdut.xv2t.xstart.xp) - v(xdut.xv2t.xstart.xn)
-let stop_inputs = v(xdut.xv2t.xstop.xp) - v(xdut.xv2t.xstop.xn)
+let start_inputs = v(start_p) - v(start_n)
+let stop_inputs = v(stop_p) - v(stop_n)
 meas tran start_zero find start_inputs at=$&t_open
 meas tran stop_zero find stop_inputs at=$&t_open
 meas tran ramp_zero find ramp at=$&t_open
@@ -217,6 +261,12 @@ meas tran level find v(out_p) at=$&t_core
 alter vcore_out_p dc = $&level
 meas tran level find v(out_n) at=$&t_core
 alter vcore_out_n dc = $&level
+foreach node np nn pp pn
+  let level = missing
+  meas tran level find v(xdut.xcore.s$node) at=$&t_core
+  alter vcore_s$node dc = $&level
+  let const.source_core_$node = level
+end
 meas tran level find v(xdut.xrep.gnp) at=$&t_replica
 alter vreplica_gnp dc = $&level
 meas tran level find v(xdut.xrep.gnn) at=$&t_replica
@@ -234,60 +284,74 @@ alter vdetector_ramp_p dc = $&level
 meas tran level find v(xdut.ramp_n) at=$&t_open
 alter vdetector_ramp_n dc = $&level
 
-* device currents feed the copies' sources, and over the slope they give each node's load
-let i_core_np = abs(@m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[id])
-let i_core_nn = abs(@m.xdut.xcore.xmnn.msky130_fd_pr__nfet_01v8[id])
-let i_core_pp = abs(@m.xdut.xcore.xmpp.msky130_fd_pr__pfet_01v8[id])
-let i_core_pn = abs(@m.xdut.xcore.xmpn.msky130_fd_pr__pfet_01v8[id])
+* replica device currents feed its copy's sources, and over the slope they give the ramps' load
 let i_replica_np = abs(@m.xdut.xrep.xmnp.msky130_fd_pr__nfet_01v8[id])
 let i_replica_nn = abs(@m.xdut.xrep.xmnn.msky130_fd_pr__nfet_01v8[id])
 let i_replica_pp = abs(@m.xdut.xrep.xmpp.msky130_fd_pr__pfet_01v8[id])
 let i_replica_pn = abs(@m.xdut.xrep.xmpn.msky130_fd_pr__pfet_01v8[id])
-meas tran core_np find i_core_np at=$&t_core
-meas tran core_nn find i_core_nn at=$&t_core
-meas tran core_pp find i_core_pp at=$&t_core
-meas tran core_pn find i_core_pn at=$&t_core
 meas tran replica_np find i_replica_np at=$&t_replica
 meas tran replica_nn find i_replica_nn at=$&t_replica
 meas tran replica_pp find i_replica_pp at=$&t_replica
 meas tran replica_pn find i_replica_pn at=$&t_replica
-alter icore_snp dc = $&core_np
-alter icore_snn dc = $&core_nn
-alter icore_spp dc = $&core_pp
-alter icore_spn dc = $&core_pn
 alter ireplica_snp dc = $&replica_np
 alter ireplica_snn dc = $&replica_nn
 alter ireplica_spp dc = $&replica_pp
 alter ireplica_spn dc = $&replica_pn
-let od_rate = deriv(od)
-meas tran core_rate find od_rate at=$&t_core
 meas tran replica_rate find slope at=$&t_replica
-let const.load = (core_pp - core_np - core_pn + core_nn)/core_rate
 let const.ramp_load = (replica_pp - replica_np - replica_pn + replica_nn)/replica_rate
-let const.core_current = (core_np + core_nn + core_pp + core_pn)/4
 let const.replica_current = (replica_np + replica_nn + replica_pp + replica_pn)/4
+let od_rate = deriv(od)
+meas tran rate find od_rate at=$&t_core
+let const.core_rate = rate
 
-* frozen sources against the transient
-meas tran level find v(xdut.xcore.snp) at=$&t_core
-let const.source_core_n = level
-meas tran level find v(xdut.xcore.spp) at=$&t_core
-let const.source_core_p = level
+* frozen copies against the transient, the core at its drains and the replica at its sources
+foreach node np nn pp pn
+  let level = missing
+  meas tran level find v(xdut.xcore.d$node) at=$&t_core
+  let const.drain_core_$node = level
+end
 meas tran level find v(xdut.xrep.snp) at=$&t_replica
 let const.source_replica_n = level
 meas tran level find v(xdut.xrep.spp) at=$&t_replica
 let const.source_replica_p = level
 delete all
+
+* the core's device currents from its held copy, and over the output's slope the load
 op
-let offsets = vector(4)
-let offsets[0] = v(xcore_frozen.snp) - source_core_n
-let offsets[1] = v(xcore_frozen.spp) - source_core_p
-let offsets[2] = v(xreplica_frozen.snp) - source_replica_n
-let offsets[3] = v(xreplica_frozen.spp) - source_replica_p
+let core_np = abs(i(vcore_snp))
+let core_nn = abs(i(vcore_snn))
+let core_pp = abs(i(vcore_spp))
+let core_pn = abs(i(vcore_spn))
+let const.load = (core_pp - core_np - core_pn + core_nn)/core_rate
+let const.core_current = (core_np + core_nn + core_pp + core_pn)/4
+alter icore_snp dc = $&core_np
+alter icore_snn dc = $&core_nn
+alter icore_spp dc = $&core_pp
+alter icore_spn dc = $&core_pn
+foreach node snp snn spp spn
+  alter rcore_$node = 1e12
+end
+
+* frozen copies fed with their currents, against the transient
+op
+let offsets = missing*unitvec(10)
+let offsets[0] = v(xcore_frozen.snp) - source_core_np
+let offsets[1] = v(xcore_frozen.snn) - source_core_nn
+let offsets[2] = v(xcore_frozen.spp) - source_core_pp
+let offsets[3] = v(xcore_frozen.spn) - source_core_pn
+let offsets[4] = v(xcore_frozen.dnp) - drain_core_np
+let offsets[5] = v(xcore_frozen.dnn) - drain_core_nn
+let offsets[6] = v(xcore_frozen.dpp) - drain_core_pp
+let offsets[7] = v(xcore_frozen.dpn) - drain_core_pn
+let offsets[8] = v(xreplica_frozen.snp) - source_replica_n
+let offsets[9] = v(xreplica_frozen.spp) - source_replica_p
 let const.frozen_error = vecmax(abs(offsets))
-let az = v(xv2t_zero.xstart.xp)
+
+* crossing copies at the auto-zero level
+let az = v(zero_start_p)
 alter vcross_start_p dc = $&az
 alter vcross_start_n dc = $&az
-let az = v(xv2t_zero.xstop.xp)
+let az = v(zero_stop_p)
 alter vcross_stop_p dc = $&az
 alter vcross_stop_n dc = $&az
 
@@ -401,7 +465,7 @@ alter vreplica_ramp_p acmag = 0
 * Detector noise slower than the time from the release to the crossing is held in the auto-zero
 * and cancels, so the spectra are weighted by 2 sin^2(pi f dt), and by its mean 1 above 2.25/dt.
 alter vdetector_ramp_p acmag = 1
-noise v(xv2t_zero.xstart.xp, xv2t_zero.xstart.xn) vdetector_ramp_p dec 40 1k 200g
+noise v(zero_start_p, zero_start_n) vdetector_ramp_p dec 40 1k 200g
 setplot previous
 let f = real(frequency)
 let n = length(f)
@@ -409,7 +473,7 @@ let s = onoise_spectrum^2
 let w = (f lt 2.25/before_v1)*2*sin(pi*f*before_v1)^2 + (f ge 2.25/before_v1)
 let sw = s*w
 let const.zero_start = mean((sw[1,n-1] + sw[0,n-2])*(f[1,n-1] - f[0,n-2]))*(n - 1)/2
-noise v(xv2t_zero.xstop.xp, xv2t_zero.xstop.xn) vdetector_ramp_p dec 40 1k 200g
+noise v(zero_stop_p, zero_stop_n) vdetector_ramp_p dec 40 1k 200g
 setplot previous
 let f = real(frequency)
 let n = length(f)
@@ -421,7 +485,7 @@ alter vdetector_ramp_p acmag = 0
 
 * at the crossing, the comparator output referred to the inputs by its low-frequency gain
 alter vcross_start_p acmag = 1
-noise v(xv2t_cross.xstart.z) vcross_start_p dec 40 1k 200g
+noise v(cross_start_z) vcross_start_p dec 40 1k 200g
 setplot previous
 let f = real(frequency)
 let n = length(f)
@@ -431,7 +495,7 @@ let sw = s*w
 let const.cross_start = mean((sw[1,n-1] + sw[0,n-2])*(f[1,n-1] - f[0,n-2]))*(n - 1)/2
 alter vcross_start_p acmag = 0
 alter vcross_stop_p acmag = 1
-noise v(xv2t_cross.xstop.z) vcross_stop_p dec 40 1k 200g
+noise v(cross_stop_z) vcross_stop_p dec 40 1k 200g
 setplot previous
 let f = real(frequency)
 let n = length(f)
@@ -473,7 +537,7 @@ if v2 <= v1 | v2 > 1e98
   let bad = bad + 1
 end
 if frozen_error > 2e-3
-  echo "error: the frozen copies do not reproduce the sources of the transient"
+  echo "error: the frozen copies do not reproduce the bias of the transient"
   let bad = bad + 1
 end
 if bad > 0

@@ -29,6 +29,15 @@ proc stand_in {variant} {
     set cells [open [file join $root tests cases noise_stand_in.spice]]
     set stand_ins [read $cells]
     close $cells
+    switch -- $variant {
+        3 {
+            set stand_ins [string map {".subckt v2t " ".subckt v2t_nested " ".ends v2t\n" ".ends v2t_nested\n"
+                ".subckt v2t_flat " ".subckt v2t " ".ends v2t_flat\n" ".ends v2t\n"} $stand_ins]
+        }
+        4 {
+            set stand_ins [string map {" dnp " " drain_np " " dpn " " drain_pn "} $stand_ins]
+        }
+    }
     set deck [open [file join $folder deck.sp] w]
     puts $deck "noise estimate on stand-ins, variant $variant"
     puts $deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
@@ -129,6 +138,16 @@ test noise-stand-in-1 {stop detector never crosses} -body {
 test noise-stand-in-2 {input plates never shorted} -body {
     lassign [stand_in 2] status output
     list $status [regexp -line {^error: coupling_n is missing or not positive} $output]
+} -result {1 1}
+
+test noise-stand-in-3 {flat v2t, every term against its known answer} -body {
+    lassign [stand_in 3] status output
+    list $status [figures $output $expected]
+} -result {0 {}}
+
+test noise-stand-in-4 {core drains under other names} -body {
+    lassign [stand_in 4] status output
+    list $status [regexp -line {^error: the frozen copies do not reproduce the bias of the transient} $output]
 } -result {1 1}
 
 cleanupTests

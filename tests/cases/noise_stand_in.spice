@@ -3,6 +3,8 @@
 *   0  every input known
 *   1  the stop detector never comes back to its released difference
 *   2  the input plates are never shorted
+*   3  every input known, with v2t_flat in place of v2t
+*   4  two core drains under other names
 * Only the resistors marked as noise sources make noise. Expected figures for variant 0 at 25 C:
 *   gain 3, window 10 ns, window_sensitivity 1.0204, load 714.3 fF (15 uA over 21 mV/ns), output
 *   1210 fF (1 pF here, 10 fF of wire and 200 fF of next stage), coupling_n 0.6, coupling_p 0.9,
@@ -59,6 +61,7 @@ rsn sn s_n 100 noisy=0
 * Core: gates step by 0.6 (nmos) and 0.9 (pmos) of the plate step through quiet 100 ohm, coupling
 * capacitors 600 and 300 fF with 150 and 100 fF more on each gate. Each device's source is held to
 * its rail in reset and fed its current after it, never in a frozen copy, whose reset stays off.
+* Each drain hangs from its rail through a quiet 1 kohm.
 * Batteries 120 fF (spp to snn) and 100 fF (spn to snp), 40 fF from each plate to ground. The
 * outputs ramp by 21 mV/ns of difference in the window and hold 210 mV, on 1 pF each, and 100 kohm
 * on each output is the channel noise.
@@ -80,10 +83,14 @@ cgnn gnn vss 150f
 cgpp gpp vss 100f
 cgpn gpn vss 100f
 
-xmnp vdd gnp snp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnn vdd gnn snn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpp vss gpp spp spp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpn vss gpn spn spn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rdnp vdd dnp 1k noisy=0
+rdnn vdd dnn 1k noisy=0
+rdpp dpp vss 1k noisy=0
+rdpn dpn vss 1k noisy=0
 bnp snp vss i = v(rst) > 0.5*v(vdd) ? v(snp)/1k : (time > 1n ? 12u : 0)
 bnn snn vss i = v(rst) > 0.5*v(vdd) ? v(snn)/1k : (time > 1n ? 18u : 0)
 bpp vdd spp i = v(rst) > 0.5*v(vdd) ? (v(vdd) - v(spp))/1k : (time > 1n ? 24u : 0)
@@ -168,6 +175,30 @@ xstop ramp_p ramp_n thr vdd vss stand_in_detector coupling=0.7 threshold={abs(va
 rstart start_b vdd 1meg noisy=0
 rstop stop_b vdd 1meg noisy=0
 .ends v2t
+
+* the same v2t flat, with its nets named as in an extraction (xstart_xp), for variant 3
+.subckt v2t_flat ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss
+bxstart_xp xstart_xp_drive vss v = 0.6 + 0.4*(v(ramp_p) - v(ramp_n) - 12.12m - (v(thr) > 0.5*v(vdd) ? 48m : 0))
+bxstart_xn xstart_xn_drive vss v = 0.6 - 0.4*(v(ramp_p) - v(ramp_n) - 12.12m - (v(thr) > 0.5*v(vdd) ? 48m : 0))
+rxstart_xp xstart_xp_drive xstart_xp 1k
+rxstart_xn xstart_xn_drive xstart_xn 1k
+cxstart_xp xstart_xp vss 80f
+cxstart_xn xstart_xn vss 80f
+gxstart_z vss xstart_z xstart_xp xstart_xn 1m
+rxstart_z xstart_z vss 10k
+cxstart_z xstart_z vss 10f
+bxstop_xp xstop_xp_drive vss v = 0.6 + 0.35*(v(ramp_p) - v(ramp_n) - 12.12m - (v(thr) > 0.5*v(vdd) ? 150m : 0))
+bxstop_xn xstop_xn_drive vss v = 0.6 - 0.35*(v(ramp_p) - v(ramp_n) - 12.12m - (v(thr) > 0.5*v(vdd) ? 150m : 0))
+rxstop_xp xstop_xp_drive xstop_xp 1k
+rxstop_xn xstop_xn_drive xstop_xn 1k
+cxstop_xp xstop_xp vss 120f
+cxstop_xn xstop_xn vss 120f
+gxstop_z vss xstop_z xstop_xp xstop_xn 1m
+rxstop_z xstop_z vss 10k
+cxstop_z xstop_z vss 15f
+rstart start_b vdd 1meg noisy=0
+rstop stop_b vdd 1meg noisy=0
+.ends v2t_flat
 
 .subckt strongarm out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd vss
 rcmp cmp vss 1meg noisy=0
