@@ -39,8 +39,8 @@ iref_frozen vdd iref_frozen 10u
 xbias_frozen iref_frozen 0 frozen_vbn frozen_vbp frozen_vcm frozen_ibias vdd 0 bias
 
 * Frozen core in amplification, gates and outputs held. Each source is first held at its level
-* in the transient through 1 mohm, which gives its device's current. For .noise that current is
-* fed in and the resistor raised to 1 Tohm, so the batteries still degenerate the pairs.
+* in the transient through 1 milliohm, which gives its device's current. That current is then fed
+* in and the resistor raised to 1 Tohm, so that the batteries still degenerate the pairs in .noise.
 xcore_frozen core_plate_p core_plate_n core_out_p core_out_n frozen_vbn frozen_vbp frozen_vcm 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 cdl_core
 vcore_plate_p core_plate_p 0 0.8
 vcore_plate_n core_plate_n 0 0.8
@@ -65,7 +65,7 @@ icore_spn vdd xcore_frozen.spn 0
 hcore_p core_sense_p 0 vcore_out_p 1
 hcore_n core_sense_n 0 vcore_out_n 1
 
-* frozen replica, the same way
+* frozen replica, gates and ramps held, sources fed with its devices' currents in the transient
 xreplica_frozen replica_ramp_p replica_ramp_n frozen_vbn frozen_vbp frozen_vcm 0 vdd vdd 0 vdd 0 vdd 0 replica
 vreplica_ramp_p replica_ramp_p 0 0.9
 vreplica_ramp_n replica_ramp_n 0 0.9
@@ -328,8 +328,11 @@ alter icore_snp dc = $&core_np
 alter icore_snn dc = $&core_nn
 alter icore_spp dc = $&core_pp
 alter icore_spn dc = $&core_pn
+
+* Holds go to 0 V behind their raised resistors, so that one still in place shows in the check.
 foreach node snp snn spp spn
   alter rcore_$node = 1e12
+  alter vcore_$node dc = 0
 end
 
 * frozen copies fed with their currents, against the transient
