@@ -161,7 +161,9 @@ save xdut.xcore.snp xdut.xcore.snn xdut.xcore.spp xdut.xcore.spn xdut.xrep.snp x
 save xdut.xcore.dnp xdut.xcore.dnn xdut.xcore.dpp xdut.xcore.dpn
 save @m.xdut.xrep.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrep.xmnn.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xrep.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xrep.xmpn.msky130_fd_pr__pfet_01v8[id]
-tran 0.1n 51n 0 1n
+* Steps of at most 0.1 ns, because with 1 ns the start latch in phase_gen flipped with its set
+* input low at the fast corner and began the window 1 ns early.
+tran 0.1n 51n 0 0.1n
 
 meas tran supply find v(vdd) at=1n
 meas tran celsius find v(temperature) at=1n
