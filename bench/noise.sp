@@ -306,7 +306,7 @@ let od_rate = deriv(od)
 meas tran rate find od_rate at=$&t_core
 let const.core_rate = rate
 
-* frozen copies against the transient, the core at its drains and the replica at its sources
+* levels for the frozen check, the core's drains and the replica's sources
 foreach node np nn pp pn
   let level = missing
   meas tran level find v(xdut.xcore.d$node) at=$&t_core
