@@ -55,7 +55,7 @@ xln out_n vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save out_p out_n amp src_p src_n
-tran 0.1n 201n 0 1n
+tran 0.1n 201n 0 0.5n
 
 * held outputs where the next stage would take them, 0.9 ns after the period ends
 let od = v(out_p) - v(out_n)

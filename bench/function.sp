@@ -10,7 +10,7 @@ vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.amp) v(in_p) v(in_n) v(clk) v(xdut.rst) v(xdut.shc) v(xdut.sh) v(xdut.stop_b) v(xdut.ramp_p) v(xdut.ramp_n) v(xdut.start_b) v(xdut.thr)
-tran 0.1n 201n 0 1n
+tran 0.1n 201n 0 0.5n
 
 * held outputs as the next stage takes them, just before its switch opens
 let od = v(out_p) - v(out_n)

@@ -2,8 +2,9 @@
 * the including deck sets vcal and the residue source vres (node res), and drives
 * c0..c4, ch, cal_en and cal_neg, from bench/controls.spice or from the trim logic
 
-* Tighter truncation error than the default, with the step bounded at 1 ns,
-* holds the held outputs within 0.05 mV input-referred of a 0.05 ns, reltol=3e-5 run.
+* Tighter truncation error than the default, with the step bounded at 0.5 ns, keeps the
+* gain within 0.1% of a 0.1 ns run at every corner. With a 1 ns bound the start latch
+* flipped about 1 ns early at the fast corner.
 .option trtol=1
 
 * supply with a series ripple source, reference and clock

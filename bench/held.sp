@@ -14,7 +14,7 @@ vres res 0 pwl(0 35m 100n 35m 100.2n 70m 250n 70m 250.2n 0 300n 0 300.2n -70m
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(in_p) v(in_n)
-tran 0.1n 551n 0 1n
+tran 0.1n 551n 0 0.5n
 
 * held outputs as the next stage takes them
 let od = v(out_p) - v(out_n)

@@ -9,7 +9,7 @@ vres res 0 pwl(0 0 100n 0 100.2n 35m 150n 35m 150.2n -35m)
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(in_p) v(in_n)
-tran 0.1n 201n 0 1n
+tran 0.1n 201n 0 0.5n
 let od = v(out_p) - v(out_n)
 let id = v(in_p) - v(in_n)
 meas tran out_zero find od at=100.9n

@@ -10,7 +10,7 @@ vres res 0 pulse(35m -35m 0.2n 200p 200p 49.8n 100n)
 .control
 set num_threads=1
 save i(vdd)
-tran 0.1n 450n 0 1n
+tran 0.1n 450n 0 0.5n
 meas tran idd avg i(vdd) from=50n to=450n
 let idd_ua = -idd*1e6
 print idd_ua

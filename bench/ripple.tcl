@@ -69,7 +69,7 @@ set last $cycle
 # 4 quiet samples, 64 rippled ones, then the single edges
 set body "vres res 0 70m\n.control\nset num_threads=1\nsave v(out_p) v(out_n)\n"
 append body "alter @vripple\[pwl\] = \[ [join $points] \]\n"
-append body "tran 0.1n [expr {($last + 1) * $period + 1}]n 0 1n\nlet od = v(out_p) - v(out_n)\n"
+append body "tran 0.1n [expr {($last + 1) * $period + 1}]n 0 0.5n\nlet od = v(out_p) - v(out_n)\n"
 set names {}
 for {set k 1} {$k < $last} {incr k} {
     set name [format sample%02d $k]

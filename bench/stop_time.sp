@@ -9,7 +9,7 @@ vres res 0 70m
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xdut.amp)
-tran 0.1n 101n 0 1n
+tran 0.1n 101n 0 0.5n
 
 * second cycle, thresholds at half the live supply
 let clkn = v(clk)/v(vdd)

@@ -22,7 +22,7 @@ proc simulate {name supply input cycles} {
     set body "vres res 0 $input\n.control\nset num_threads=1\n"
     append body "save v(out_p) v(out_n) v(in_p) v(in_n) v(vdd) v(xdut.amp)\n"
     append body "alter @vripple\[pwl\] = \[ [join $supply] \]\n"
-    append body "tran 0.1n [expr {$cycles * 50 + 1}]n 0 1n\n"
+    append body "tran 0.1n [expr {$cycles * 50 + 1}]n 0 0.5n\n"
     append body "let od = v(out_p) - v(out_n)\nlet id = v(in_p) - v(in_n)\nlet ampn = v(xdut.amp)/v(vdd)\n"
     for {set cycle 1} {$cycle < $cycles} {incr cycle} {
         append body "meas tran out$cycle find od at=[expr {($cycle + 1) * 50 + 0.9}]n\n"

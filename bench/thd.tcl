@@ -11,7 +11,7 @@ set code [wholecircuit::trimmed_code]
 
 # one cycle of warm-up, then one held sample a clock, read as the next stage takes it
 set body "vres res 0 sin(0 70m $frequency 0 0 0)\n.control\nset num_threads=1\nsave v(out_p) v(out_n)\n"
-append body "tran 0.1n [expr {($points + 1) * 50 + 1}]n 0 1n\nlet od = v(out_p) - v(out_n)\n"
+append body "tran 0.1n [expr {($points + 1) * 50 + 1}]n 0 0.5n\nlet od = v(out_p) - v(out_n)\n"
 set names {}
 for {set k 1} {$k <= $points} {incr k} {
     set name [format sample%02d $k]

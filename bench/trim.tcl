@@ -48,7 +48,7 @@ save clk trim_start trim_done readback c0 c1 c2 c3 c4 ch cal_en cal_neg
 
 * until trim_done, then one more cycle
 stop when v(trim_done) > $threshold
-tran 0.1n ${bound}n 0 1n
+tran 0.1n ${bound}n 0 0.5n
 let last = length(time) - 1
 if time\[last\] ge ${bound}n - 0.1n or v(trim_done)\[last\] lt $threshold
   echo error: trim_done did not rise within $max_clocks clocks of trim_start

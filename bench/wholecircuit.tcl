@@ -62,7 +62,7 @@ vres res 0 pwl(0 35m 100n 35m 100.2n -35m)
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.amp) v(xdut.rst)
-tran 0.1n 151n 0 1n
+tran 0.1n 151n 0 0.5n
 let od = v(out_p) - v(out_n)
 let id = v(in_p) - v(in_n)
 meas tran out_pos find od at=100.9n
@@ -139,7 +139,7 @@ proc wholecircuit::search_gain {code} {
     }
     if {$search_probes == 0} {
         set stop [expr {$probe_ns * ($probe_limit + 1)}]
-        lappend commands "stop when time > ${end}n" "tran 0.1n ${stop}n 0 1n"
+        lappend commands "stop when time > ${end}n" "tran 0.1n ${stop}n 0 0.5n"
     } else {
         lappend commands "delete all" "stop when time > ${end}n" "resume"
     }

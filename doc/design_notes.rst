@@ -497,6 +497,51 @@ the plate step, where the first circuit's plate short gave 0.92. The estimate ha
 stand-ins (tests/noise.test). In the CI run below the total is 230 uV at typical, 212 uV at
 slow and 274 uV at fast (schematic).
 
+On the drawn core the devices are renumbered and split into fingers, so their currents cannot
+be probed. The frozen copy of the core therefore holds its gates, outputs and plates at the
+whole circuit's mid-window levels, and for a first operating point its four sources as well,
+each through 1 milliohm. The currents in these holds are the input devices' currents. They are
+then fed into the sources and the holds are raised to 1 Tohm, so that in .noise the batteries
+still degenerate the pairs. The copy reproduces the transient's sources within 4 uV and its
+drains within 1.2 mV (slow). The detectors' nodes are reached under their nested names
+(xstart.xp) and under the flat names of an extraction (xstart_xp). With steps of up to 1 ns the
+start latch flipped early at the fast corner (next note), and the fast figure came out 272 uV
+instead of 298 uV; the bench now takes steps of at most 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic core (uV rms)
+     - Extracted core (uV rms)
+   * - typical
+     - 226
+     - 230
+   * - slow
+     - 205
+     - 198
+   * - fast
+     - 298
+     - 305
+
+At code 16 the extracted core's gain in this bench is 2.87 at typical, against 3.07 on the
+schematic, because the coupling ratios fall from 0.81 to 0.78 (nmos) and 0.76 (pmos), and the
+V2T terms, referred through the gain, grow with it (``noise`` bench, code 16, 70 mV, 0.1 ns
+steps, v2t schematic).
+
+Step bound and the start latch
+------------------------------
+
+With the transient step bounded at 1 ns, the start latch in phase_gen flipped at the fast
+corner while its set input was still low and start_b still high, so the window began about
+1 ns early. In the ``function`` deck of the fast corner the fourth start came at 180.78 ns with a
+1 ns bound and at 181.82 to 181.83 ns with 0.5, 0.25 and 0.1 ns bounds, and the gain at code 16
+was 2.820 against 2.715, 2.714 and 2.713 (scratch copies of the deck, extracted core). At
+typical and slow the four bounds agreed within 0.1% (2.8227, 2.8216 and 2.8211 at typical for 1,
+0.5 and 0.1 ns; 2.8023, 2.8037 and 2.8023 at slow). Every whole-circuit bench now bounds the
+step at 0.5 ns, which cost 5% more time than 1 ns in the fast deck (42 s against 40 s), where
+0.1 ns cost 40%. The fast-corner figures of earlier CI runs rest on the early start.
+
 Simulation time
 ---------------
 
