@@ -540,7 +540,7 @@ was 2.820 against 2.715, 2.714 and 2.713 (scratch copies of the deck, extracted 
 typical and slow the four bounds agreed within 0.1% (2.8227, 2.8216 and 2.8211 at typical for 1,
 0.5 and 0.1 ns; 2.8023, 2.8037 and 2.8023 at slow). Every whole-circuit bench now bounds the
 step at 0.5 ns, which cost 5% more time than 1 ns in the fast deck (42 s against 40 s), where
-0.1 ns cost 40%. The fast-corner figures of earlier CI runs rest on the early start.
+0.1 ns cost 40%. The fast-corner figures of earlier CI runs were taken with the 1 ns bound.
 
 Simulation time
 ---------------
