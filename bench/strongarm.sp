@@ -1,72 +1,141 @@
-strongarm block bench
+strongarm block bench, held outputs through the core's amplify switches, phases through kit inverters
 
+* The block has its own supply, so that its current is measured alone.
 vsup vdd 0 {vdd}
-vgnd vss 0 0
-vbias vcm 0 0.9
+vcomparator vdd_comparator 0 {vdd}
+iref vdd iref 10u
+vpd pd 0 0
 
-* target, 3 Vcal differential through 1 kohm
-vtgt_p tgt_src_p 0 pwl(0 0.9 0.1n 0.9 0.3n 0.99)
-vtgt_n tgt_src_n 0 pwl(0 0.9 0.1n 0.9 0.3n 0.81)
-rtgt_p tgt_src_p tgt_p 1k
-rtgt_n tgt_src_n tgt_n 1k
+.subckt inverter a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends inverter
 
-* held outputs, target level plus d, one period each after a first period at d = 0
-* cal_neg 0: d = 0, -20, +0.3, -0.3, +2, -2, +20 mV
-* cal_neg 1: d = 0, +20, -0.3, +0.3, -2, +2, -20 mV at the negative level, then two idle periods
-vout_p out_src_p 0 pwl(0 0.9 4.9n 0.9 5.1n 0.99
+* Phases in each 50 ns period as the phase generator makes them with stop at 36 ns: reset to 25.3 ns,
+* output reset from 2 ns, plate short from 25.9 ns, amplify from 28.8 ns to stop, and in the trim
+* hold from stop and the strobe 2 ns later. Final drivers are sized as the phase generator's.
+* Hold and strobe stop after 16 periods, when cal_en falls for two idle periods, and they stay low
+* in the calibration run.
+.param calibration=0
+vrst_in rst_in 0 pulse({vdd} 0 0.3n 100p 100p 24.9n 50n)
+vorst_in orst_in 0 pulse({vdd} 0 2n 100p 100p 23.2n 50n)
+vshc_in shc_in 0 pulse({vdd} 0 25.9n 100p 100p 24.3n 50n)
+vamp_in amp_in 0 pulse({vdd} 0 28.8n 100p 100p 7.4n 50n)
+vhld_in hld_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 14n 50n 16)
+vclock_in clock_in 0 pulse(0 {vdd*(1 - calibration)} 38.2n 100p 100p 12n 50n 16)
+xrst rst_in rst vdd 0 inverter wn=2 wp=4
+xrst_b rst rst_b vdd 0 inverter wn=2 wp=4
+xorst orst_in orst vdd 0 inverter wn=0.84 wp=3.36
+xorst_b orst orst_b vdd 0 inverter wn=0.84 wp=1.68
+xshc shc_in shc vdd 0 inverter wn=2 wp=4
+xshc_b shc shc_b vdd 0 inverter wn=2 wp=4
+xamp amp_in amp vdd 0 inverter wn=2 wp=4
+xamp_b amp amp_b vdd 0 inverter wn=2 wp=4
+xhld hld_in hld vdd 0 inverter
+xhld_b hld hld_b vdd 0 inverter
+xclock_first clock_in clock_mid vdd 0 inverter
+xclock clock_mid cmp_clk vdd 0 inverter
+
+* trim FSM output cal_neg from 400 ns to 800 ns, and its inverse from the phase generator
+vcal_neg_in cal_neg_in 0 pwl(0 {vdd} 400.3n {vdd} 400.4n 0 800.3n 0 800.4n {vdd})
+xcal_neg cal_neg_in cal_neg vdd 0 inverter
+xcal_neg_b cal_neg cal_neg_b vdd 0 inverter
+
+xbias iref pd vbn vbp vcm ibias vdd 0 bias
+
+* Core with its amplify switches on in the window as in the macro. Its gate plates are reset to the
+* rails, so that its own devices stay off and its drains sit behind the switches as they are held.
+xcore plate plate out_p out_n 0 vdd vcm rst rst_b orst orst_b shc shc_b amp amp_b vdd 0 cdl_core
+vplate plate 0 0.9
+
+* Held levels, 90 mV plus half of d either side of vcm, as the core holds them, against a target of
+* 0.9 V plus and minus 90 mV, one period each after a first period at d = 0:
+*   cal_neg 0: d = 0, -20, +0.3, -0.3, +2, -2, +20 mV
+*   cal_neg 1: d = 0, +20, -0.3, +0.3, -2, +2, -20 mV at the negative level, then two idle periods
+vlevel_p level_p 0 pwl(0 0.9 4.9n 0.9 5.1n 0.99
 + 104.9n 0.99 105.1n 0.98 154.9n 0.98 155.1n 0.99015 204.9n 0.99015 205.1n 0.98985
 + 254.9n 0.98985 255.1n 0.991 304.9n 0.991 305.1n 0.989 354.9n 0.989 355.1n 1
 + 404.9n 1 405.1n 0.81 504.9n 0.81 505.1n 0.8 554.9n 0.8 555.1n 0.81015
 + 604.9n 0.81015 605.1n 0.80985 654.9n 0.80985 655.1n 0.811 704.9n 0.811 705.1n 0.809
 + 754.9n 0.809 755.1n 0.82 804.9n 0.82 805.1n 0.9)
-vout_n out_src_n 0 pwl(0 0.9 4.9n 0.9 5.1n 0.81
+vlevel_n level_n 0 pwl(0 0.9 4.9n 0.9 5.1n 0.81
 + 104.9n 0.81 105.1n 0.82 154.9n 0.82 155.1n 0.80985 204.9n 0.80985 205.1n 0.81015
 + 254.9n 0.81015 255.1n 0.809 304.9n 0.809 305.1n 0.811 354.9n 0.811 355.1n 0.8
 + 404.9n 0.8 405.1n 0.99 504.9n 0.99 505.1n 1 554.9n 1 555.1n 0.98985
 + 604.9n 0.98985 605.1n 0.99015 654.9n 0.99015 655.1n 0.989 704.9n 0.989 705.1n 0.991
 + 754.9n 0.991 755.1n 0.98 804.9n 0.98 805.1n 0.9)
 
-* amplifier output stage, driven until stop, then held on the next stage's capacitor
-vdrive drive 0 pulse(0 1 0.95n 0.1n 0.1n 34.4n 50n)
-sout_p out_src_p out_p drive 0 amplifier
-sout_n out_src_n out_n drive 0 amplifier
-.model amplifier sw vt=0.5 vh=0.2 ron=10 roff=1e13
-xcdac_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcdac_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The levels reach the next stage's capacitors through a kit switch that closes with the amplify
+* window, so that the outputs are held on those capacitors and the core's open switches when the
+* comparator samples them. The switches leave a pedestal that depends on the level, so the high
+* side is raised and the low side lowered by half of the held error that a first run without the
+* comparator measures at d = 0.
+.param correction=0
+bplace_p place_p 0 v = v(vcm) + v(level_p) - 0.9 + (v(level_p) > 0.9 ? correction/2 : -correction/2)
+bplace_n place_n 0 v = v(vcm) + v(level_n) - 0.9 + (v(level_n) > 0.9 ? correction/2 : -correction/2)
+xplace_pn place_p amp cdac_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplace_pp place_p amp_b cdac_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xplace_nn place_n amp cdac_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xplace_np place_n amp_b cdac_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* phases
-vrst rst 0 pulse(0 {vdd} 0.25n 0.1n 0.1n 24.9n 50n)
-vrst_b rst_b 0 pulse({vdd} 0 0.25n 0.1n 0.1n 24.9n 50n)
-vhld hld 0 pulse(0 {vdd} 35.95n 0.1n 0.1n 14.2n 50n 16)
-vhld_b hld_b 0 pulse({vdd} 0 35.95n 0.1n 0.1n 14.2n 50n 16)
-vclk cmp_clk 0 pulse(0 {vdd} 37.95n 0.1n 0.1n 12.2n 50n 16)
-vneg cal_neg 0 pwl(0 0 399.95n 0 400.05n {vdd} 799.95n {vdd} 800.05n 0)
-vneg_b cal_neg_b 0 pwl(0 {vdd} 399.95n {vdd} 400.05n 0 799.95n 0 800.05n {vdd})
+* next stage: its switch opens 1 ns after each rising edge and closes at 10 ns, as in the harness
+vtake_in take_in 0 pulse(0 {vdd} 1n 100p 100p 8.8n 50n)
+xtake take_in take vdd 0 inverter wn=2 wp=4
+xtake_b take take_b vdd 0 inverter wn=2 wp=4
+xsnp out_p take cdac_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspp out_p take_b cdac_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnn out_n take cdac_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn out_n take_b cdac_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp cdac_p 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xln cdac_n 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-xdut out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd vss strongarm
+* wire loads as the top netlist estimates them
+cw_op out_p 0 10f
+cw_on out_n 0 10f
 
-* digital input on cmp, supplied apart from the block
-vlogic logic 0 {vdd}
-xinput_n input_b cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinput_p input_b cmp logic logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* target, 3 Vcal differential through 1 kohm
+vtgt_p tgt_src_p 0 0.99
+vtgt_n tgt_src_n 0 0.81
+rtgt_p tgt_src_p tgt_p 1k
+rtgt_n tgt_src_n tgt_n 1k
+
+xdut out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd_comparator 0 strongarm
+
+* cmp drives a D input of the trim FSM, the input inverter of sky130_fd_sc_hd__dfxtp_1, and its wire
+xflop_n flop cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflop_p flop cmp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_cmp cmp 0 10f
 
 * decisions turn on 0.1 mV against 0.9 V levels, so the tolerance is tighter than the default
 .options reltol=1e-5
-.tran 10p 900n 0 50p
 
 .control
 set num_threads=1
-save cmp xdut.g_p xdut.g_n xdut.clock_b vdd vsup#branch
-run
-let gate_difference = v(xdut.g_p) - v(xdut.g_n)
+save cmp v(out_p) v(out_n) v(tgt_p) v(tgt_n) v(vdd) v(vcm) cmp_clk xdut.g_p xdut.g_n xdut.clock_b vcomparator#branch
 
 let missing = 1e99
 let periods = 16
 let period = 50e-9
-let clock = 38e-9
-let sample = 43e-9
 let step = 0.02
-let failed = 0
+let pedestal_mv = missing
+
+* held error at d = 0 in the second period, comparator never connected
+alterparam calibration=1
+reset
+tran 10p 100n 0 50p
+let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
+let pedestal = missing
+meas tran pedestal find held_error at=99.5n
+if pedestal > 1e98
+  echo "error: no held output in the calibration run"
+  quit 1
+end
+let correction = -pedestal
+let const.pedestal_mv = 1e3*pedestal
+alterparam calibration=0
+alterparam correction=$&correction
+reset
+tran 10p 900n 0 50p
 
 let supply = missing
 meas tran supply find v(vdd) at=1n
@@ -74,64 +143,75 @@ if supply > 1e98
   echo "error: no supply"
   quit 1
 end
-let high = 0.9 * supply
-let half = 0.5 * supply
-let low = 0.1 * supply
+let high = 0.9*supply
+let half = 0.5*supply
+let low = 0.1*supply
 
 * expected cmp per period, 2 where d = 0
 compose expect values 2 2 0 1 0 1 0 1 2 2 0 1 0 1 0 1
 compose smallest values 0 0 0 1 1 0 0 0 0 0 0 1 1 0 0 0
 
-* decisions 5 ns after cmp_clk, resolution at the smallest d
+* decisions 5 ns after the strobe, resolution at the smallest d
+let failed = 0
 let wrong = 0
 let resolve_ns = 0
 let k = 0
 while k < periods
-  let start = k * period
-  if expect[k] < 2
-    let t_sample = start + sample
-    let level = missing
-    meas tran level find v(cmp) at=$&t_sample
-    if level > 1e98
-      let failed = failed + 1
-    else
-      if expect[k] = 1
-        if level < high
-          let wrong = wrong + 1
-        end
+  let start = k*period
+  let t_end = start + period
+  let t_clock = missing
+  meas tran t_clock when v(cmp_clk)=$&half rise=1 from=$&start to=$&t_end
+  if t_clock > 1e98
+    let failed = failed + 1
+  else
+    if expect[k] < 2
+      let t_sample = t_clock + 5n
+      let level = missing
+      meas tran level find v(cmp) at=$&t_sample
+      if level > 1e98
+        let failed = failed + 1
       else
-        if level > low
-          let wrong = wrong + 1
+        if expect[k] = 1
+          if level < high
+            let wrong = wrong + 1
+          end
+        else
+          if level > low
+            let wrong = wrong + 1
+          end
         end
       end
     end
-  end
-  if smallest[k] = 1
-    let t_clock = start + clock
-    let t_end = start + period
-    let t_settled = missing
-    if expect[k] = 1
-      meas tran t_settled when v(cmp)=$&high rise=1 from=$&t_clock to=$&t_end
-    else
-      meas tran t_settled when v(cmp)=$&low fall=1 from=$&t_clock to=$&t_end
-    end
-    if t_settled > 1e98
-      let resolve_ns = missing
-    else
-      let resolve_this = 1e9 * (t_settled - t_clock)
-      if resolve_this > resolve_ns
-        let resolve_ns = resolve_this
+    if smallest[k] = 1
+      let t_settled = missing
+      if expect[k] = 1
+        meas tran t_settled when v(cmp)=$&high rise=1 from=$&t_clock to=$&t_end
+      else
+        meas tran t_settled when v(cmp)=$&low fall=1 from=$&t_clock to=$&t_end
+      end
+      if t_settled > 1e98
+        let resolve_ns = missing
+      else
+        let resolve_this = 1e9*(t_settled - t_clock)
+        if resolve_this > resolve_ns
+          let resolve_ns = resolve_this
+        end
       end
     end
   end
   let k = k + 1
 end
+if failed > 0
+  echo "error: a strobe or a decision is missing"
+  quit 1
+end
 
 * gate difference when the gates are isolated, at d = 0 and at 20 mV
+let gate_difference = v(xdut.g_p) - v(xdut.g_n)
 let t_zero = missing
 let t_step = missing
-meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=87.9n to=100n
-meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=387.9n to=400n
+meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=75n to=100n
+meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=375n to=400n
 let g_zero = missing
 let g_step = missing
 if t_zero < 1e98
@@ -141,11 +221,11 @@ if t_step < 1e98
   meas tran g_step find gate_difference at=$&t_step
 end
 
-* supply current, idle and during a trim period
+* supply current of the block, idle and during a trim period
 let idle = missing
 let trim = missing
-meas tran idle avg vsup#branch from=850n to=900n
-meas tran trim avg vsup#branch from=350n to=400n
+meas tran idle avg vcomparator#branch from=850n to=900n
+meas tran trim avg vcomparator#branch from=350n to=400n
 
 let found = vector(4)
 let found[0] = g_zero
@@ -156,15 +236,12 @@ if vecmax(found) > 1e98
   echo "error: a measurement found nothing"
   quit 1
 end
-if failed > 0
-  echo "error: cmp was not found at a sampling time"
-  quit 1
-end
 
-let input_fraction = (g_step - g_zero) / step
-let idle_ua = -1e6 * idle
-let trim_ua = -1e6 * trim
+let input_fraction = (g_step - g_zero)/step
+let idle_ua = -1e6*idle
+let trim_ua = -1e6*trim
 
+echo "pedestal_mv = $&pedestal_mv"
 echo "wrong = $&wrong"
 if resolve_ns > 1e98
   echo "resolve_ns is not printed, because cmp did not settle after an evaluation at the smallest d"
