@@ -116,22 +116,33 @@ save cmp v(out_p) v(out_n) v(tgt_p) v(tgt_n) v(vdd) v(vcm) cmp_clk xdut.g_p xdut
 let missing = 1e99
 let periods = 16
 let period = 50e-9
-let step = 0.02
-let pedestal_mv = missing
 
-* held error at d = 0 in the second period, comparator never connected
-alterparam calibration=1
-reset
-tran 10p 100n 0 50p
-let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
+* Held error at d = 0 in the second period and the held step to -20 mV in the third, comparator
+* never connected. A second run with the correction in place takes out what the shifted levels
+* change in the pedestal, and gives the step that the input fraction is taken against.
+let correction = 0
 let pedestal = missing
-meas tran pedestal find held_error at=99.5n
-if pedestal > 1e98
-  echo "error: no held output in the calibration run"
-  quit 1
+let step = missing
+foreach pass 1 2
+  alterparam calibration=1
+  alterparam correction=$&correction
+  reset
+  tran 10p 150n 0 50p
+  let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
+  let residual = missing
+  let stepped = missing
+  meas tran residual find held_error at=99.5n
+  meas tran stepped find held_error at=149.5n
+  if residual > 1e98 | stepped > 1e98
+    echo "error: no held output in calibration run $pass"
+    quit 1
+  end
+  if $pass = 1
+    let const.pedestal = residual
+  end
+  let const.correction = correction - residual
+  let const.step = residual - stepped
 end
-let correction = -pedestal
-let const.pedestal_mv = 1e3*pedestal
 alterparam calibration=0
 alterparam correction=$&correction
 reset
@@ -151,10 +162,12 @@ let low = 0.1*supply
 compose expect values 2 2 0 1 0 1 0 1 2 2 0 1 0 1 0 1
 compose smallest values 0 0 0 1 1 0 0 0 0 0 0 1 1 0 0 0
 
-* decisions 5 ns after the strobe, resolution at the smallest d
+* Decisions 5 ns after the strobe, resolution at the smallest d. The settling is timed only for a
+* right decision that moves cmp, so that a wrong one counts as wrong and leaves no failed measure.
 let failed = 0
 let wrong = 0
 let resolve_ns = 0
+let resolved = 0
 let k = 0
 while k < periods
   let start = k*period
@@ -167,34 +180,48 @@ while k < periods
     if expect[k] < 2
       let t_sample = t_clock + 5n
       let level = missing
+      let before = missing
       meas tran level find v(cmp) at=$&t_sample
-      if level > 1e98
+      meas tran before find v(cmp) at=$&t_clock
+      if level > 1e98 | before > 1e98
         let failed = failed + 1
       else
+        let right = 0
+        let moved = 0
         if expect[k] = 1
-          if level < high
-            let wrong = wrong + 1
+          if level > high
+            let right = 1
+          end
+          if before < half
+            let moved = 1
           end
         else
-          if level > low
-            let wrong = wrong + 1
+          if level < low
+            let right = 1
+          end
+          if before > half
+            let moved = 1
           end
         end
-      end
-    end
-    if smallest[k] = 1
-      let t_settled = missing
-      if expect[k] = 1
-        meas tran t_settled when v(cmp)=$&high rise=1 from=$&t_clock to=$&t_end
-      else
-        meas tran t_settled when v(cmp)=$&low fall=1 from=$&t_clock to=$&t_end
-      end
-      if t_settled > 1e98
-        let resolve_ns = missing
-      else
-        let resolve_this = 1e9*(t_settled - t_clock)
-        if resolve_this > resolve_ns
-          let resolve_ns = resolve_this
+        if right = 0
+          let wrong = wrong + 1
+        end
+        if smallest[k] = 1 & right = 1 & moved = 1
+          let t_settled = missing
+          if expect[k] = 1
+            meas tran t_settled when v(cmp)=$&high rise=1 from=$&t_clock to=$&t_sample
+          else
+            meas tran t_settled when v(cmp)=$&low fall=1 from=$&t_clock to=$&t_sample
+          end
+          if t_settled > 1e98
+            let failed = failed + 1
+          else
+            let resolved = resolved + 1
+            let resolve_this = 1e9*(t_settled - t_clock)
+            if resolve_this > resolve_ns
+              let resolve_ns = resolve_this
+            end
+          end
         end
       end
     end
@@ -206,12 +233,12 @@ if failed > 0
   quit 1
 end
 
-* gate difference when the gates are isolated, at d = 0 and at 20 mV
+* gate difference when the gates are isolated, at d = 0 and at -20 mV
 let gate_difference = v(xdut.g_p) - v(xdut.g_n)
 let t_zero = missing
 let t_step = missing
 meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=75n to=100n
-meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=375n to=400n
+meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=125n to=150n
 let g_zero = missing
 let g_step = missing
 if t_zero < 1e98
@@ -237,19 +264,26 @@ if vecmax(found) > 1e98
   quit 1
 end
 
-let input_fraction = (g_step - g_zero)/step
+if step < 0.01
+  echo "error: the held step to -20 mV is not there"
+  quit 1
+end
+let input_fraction = (g_zero - g_step)/step
+let held_step_mv = 1e3*step
 let idle_ua = -1e6*idle
 let trim_ua = -1e6*trim
 
+let pedestal_mv = 1e3*pedestal
 echo "pedestal_mv = $&pedestal_mv"
 echo "wrong = $&wrong"
-if resolve_ns > 1e98
-  echo "resolve_ns is not printed, because cmp did not settle after an evaluation at the smallest d"
+if resolved = 0
+  echo "resolve_ns is not printed, because no decision at the smallest d was right"
 else
   echo "resolve_ns = $&resolve_ns"
 end
 echo "idle_ua = $&idle_ua"
 echo "trim_ua = $&trim_ua"
+echo "held_step_mv = $&held_step_mv"
 echo "input_fraction = $&input_fraction"
 .endc
 
