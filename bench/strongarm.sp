@@ -68,8 +68,8 @@ vlevel_n level_n 0 pwl(0 0.9 4.9n 0.9 5.1n 0.81
 * The levels reach the next stage's capacitors through a kit switch that closes with the amplify
 * window, so that the outputs are held on those capacitors and the core's open switches when the
 * comparator samples them. The switches leave a pedestal that depends on the level, so the high
-* side is raised and the low side lowered by half of the held error that a first run without the
-* comparator measures at d = 0.
+* side is raised and the low side lowered by half of the held error that calibration runs without
+* the comparator measure at d = 0.
 .param correction=0
 bplace_p place_p 0 v = v(vcm) + v(level_p) - 0.9 + (v(level_p) > 0.9 ? correction/2 : -correction/2)
 bplace_n place_n 0 v = v(vcm) + v(level_n) - 0.9 + (v(level_n) > 0.9 ? correction/2 : -correction/2)
