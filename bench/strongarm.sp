@@ -13,16 +13,18 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 
 * Phases in each 50 ns period as the phase generator makes them with stop at 36 ns: reset to 25.3 ns,
 * output reset from 2 ns, plate short from 25.9 ns, amplify from 28.8 ns to stop, and in the trim
-* hold from stop and the strobe 2 ns later. Final drivers are sized as the phase generator's.
+* hold from stop. Final drivers are sized as the phase generator's. hld_in stands for the stop
+* latch's qtb, and the strobe comes from hld through a copy of the phase generator's nine delay
+* stages, NOR3 and two inverters, so its delay follows the corner (1.4 to 1.9 ns at 1.8 V).
 * Hold and strobe stop after 16 periods, when cal_en falls for two idle periods, and they stay low
 * in the calibration run.
 .param calibration=0
+.param strobes=16
 vrst_in rst_in 0 pulse({vdd} 0 0.3n 100p 100p 24.9n 50n)
 vorst_in orst_in 0 pulse({vdd} 0 2n 100p 100p 23.2n 50n)
 vshc_in shc_in 0 pulse({vdd} 0 25.9n 100p 100p 24.3n 50n)
 vamp_in amp_in 0 pulse({vdd} 0 28.8n 100p 100p 7.4n 50n)
-vhld_in hld_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 14n 50n 16)
-vclock_in clock_in 0 pulse(0 {vdd*(1 - calibration)} 38.2n 100p 100p 12n 50n 16)
+vhld_in hld_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 14n 50n {strobes})
 xrst rst_in rst vdd 0 inverter wn=2 wp=4
 xrst_b rst rst_b vdd 0 inverter wn=2 wp=4
 xorst orst_in orst vdd 0 inverter wn=0.84 wp=3.36
@@ -33,7 +35,32 @@ xamp amp_in amp vdd 0 inverter wn=2 wp=4
 xamp_b amp amp_b vdd 0 inverter wn=2 wp=4
 xhld hld_in hld vdd 0 inverter
 xhld_b hld hld_b vdd 0 inverter
-xclock_first clock_in clock_mid vdd 0 inverter
+
+.subckt stage a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends stage
+
+.subckt nor3 a b c y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+.ends nor3
+
+xstrobe1 hld strobe1 vdd 0 stage
+xstrobe2 strobe1 strobe2 vdd 0 stage
+xstrobe3 strobe2 strobe3 vdd 0 stage
+xstrobe4 strobe3 strobe4 vdd 0 stage
+xstrobe5 strobe4 strobe5 vdd 0 stage
+xstrobe6 strobe5 strobe6 vdd 0 stage
+xstrobe7 strobe6 strobe7 vdd 0 stage
+xstrobe8 strobe7 strobe8 vdd 0 stage
+xstrobe9 strobe8 strobe9 vdd 0 stage
+xstrobe_nor hld_in strobe9 0 clock_first vdd 0 nor3
+xclock_mid clock_first clock_mid vdd 0 inverter
 xclock clock_mid cmp_clk vdd 0 inverter
 
 * trim FSM output cal_neg from 400 ns to 800 ns, and its inverse from the phase generator
@@ -116,17 +143,37 @@ save cmp v(out_p) v(out_n) v(tgt_p) v(tgt_n) v(vdd) v(vcm) cmp_clk xdut.g_p xdut
 let missing = 1e99
 let periods = 16
 let period = 50e-9
+let correction = 0
+let pedestal = missing
+let step = missing
+let idle_ua = missing
+
+* idle current at the run's own supply and temperature, two periods after the last strobe
+alterparam strobes=2
+reset
+tran 10p 200n 0 50p
+let idle = missing
+meas tran idle avg vcomparator#branch from=150n to=200n
+if idle > 1e98
+  echo "error: no idle current"
+  quit 1
+end
+let const.idle_ua = -1e6*idle
+
+* The comparator acts only in the trim, which runs at 1.8 V and 25 C at every process corner, so
+* the calibration and the decisions run there. The deck's own temperature returns with every
+* reset, so it is set again after each one.
+alterparam vdd=1.8
+alterparam strobes=16
 
 * Held error at d = 0 in the second period and the held step to -20 mV in the third, comparator
 * never connected. A second run with the correction in place takes out what the shifted levels
 * change in the pedestal, and gives the step that the input fraction is taken against.
-let correction = 0
-let pedestal = missing
-let step = missing
 foreach pass 1 2
   alterparam calibration=1
   alterparam correction=$&correction
   reset
+  option temp=25
   tran 10p 150n 0 50p
   let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
   let residual = missing
@@ -146,6 +193,7 @@ end
 alterparam calibration=0
 alterparam correction=$&correction
 reset
+option temp=25
 tran 10p 900n 0 50p
 
 let supply = missing
@@ -248,17 +296,14 @@ if t_step < 1e98
   meas tran g_step find gate_difference at=$&t_step
 end
 
-* supply current of the block, idle and during a trim period
-let idle = missing
+* supply current of the block during a trim period
 let trim = missing
-meas tran idle avg vcomparator#branch from=850n to=900n
 meas tran trim avg vcomparator#branch from=350n to=400n
 
-let found = vector(4)
+let found = vector(3)
 let found[0] = g_zero
 let found[1] = g_step
-let found[2] = idle
-let found[3] = trim
+let found[2] = trim
 if vecmax(found) > 1e98
   echo "error: a measurement found nothing"
   quit 1
@@ -270,7 +315,6 @@ if step < 0.01
 end
 let input_fraction = (g_zero - g_step)/step
 let held_step_mv = 1e3*step
-let idle_ua = -1e6*idle
 let trim_ua = -1e6*trim
 
 let pedestal_mv = 1e3*pedestal
