@@ -14,16 +14,9 @@ xhold_late_n hold_late hold_b_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad
 xhold_late_p hold_late hold_b_late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as hold_early_p
 
 * evaluation clock
-* The strobe is held back about 1.1 ns at ss, because the held outputs sit behind the next stage's
-* switch, which is several kohm on the high side, and the plates need that time to settle. The
-* sharp second stage keeps the slow edge's overshoot off clock_b, whose bump kicked the gates.
 * clock_b isolates the gates one stage before clock starts the tail.
-xdelay_first_n strobe_mid cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the strobe delay
-xdelay_first_p strobe_mid cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as delay_first_n
-xdelay_second_n strobe_late strobe_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xdelay_second_p strobe_late strobe_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-leakage length
-xclock_bn clock_b strobe_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-xclock_bp clock_b strobe_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-leakage length
+xclock_bn clock_b cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xclock_bp clock_b cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-leakage length
 xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail and precharge gates
 xclock_p clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, low-leakage length
 
@@ -42,28 +35,25 @@ xreset_pn target_p rst plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.1
 xreset_pp target_p rst_b plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the 0.99 V side
 xreset_dummy_pn plate_p rst_b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width, takes the plate's half of the channel charge
 xreset_dummy_pp plate_p rst plate_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
-xhold_pn out_p hold_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a wider switch leaves more level-dependent charge on the held outputs
-xhold_pp out_p hold_b_late plate_p vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ twice the nfet for the 0.99 V side
-xhold_plate_dummy_pn plate_p hold_b_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half width on each side of the switch
-xhold_plate_dummy_pp plate_p hold_late plate_p vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half width
-xhold_out_dummy_pn out_p hold_b_late out_p vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half width
-xhold_out_dummy_pp out_p hold_late out_p vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half width
+xhold_pn out_p hold_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ smaller hold switches misjudge 0.3 mV at ss, see below
+xhold_pp out_p hold_b_late plate_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the nfet for the 0.99 V side
+xhold_plate_dummy_pn plate_p hold_b_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width on each side of the switch
+xhold_plate_dummy_pp plate_p hold_late plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
+xhold_out_dummy_pn out_p hold_b_late out_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
+xhold_out_dummy_pp out_p hold_late out_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
 xreset_nn target_n rst plate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as reset_pn
 xreset_np target_n rst_b plate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as reset_pp
 xreset_dummy_nn plate_n rst_b plate_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width
 xreset_dummy_np plate_n rst plate_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
-xhold_nn out_n hold_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as hold_pn
-xhold_np out_n hold_b_late plate_n vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ as hold_pp
-xhold_plate_dummy_nn plate_n hold_b_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half width
-xhold_plate_dummy_np plate_n hold_late plate_n vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half width
-xhold_out_dummy_nn out_n hold_b_late out_n vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half width
-xhold_out_dummy_np out_n hold_late out_n vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half width
-* The hold switch is still weak at ss when the comparator starts, so plate and out have not
-* equalized yet. Half-width dummies on both sides keep each side's charge balanced in the meantime.
-* Switch and dummies put about 12 fF on each output in normal operation, and the load capacitors
-* below make up the 41 fF that the core's degeneration was scaled to.
-xload_p out_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 29 fF
-xload_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ as xload_p
+xhold_nn out_n hold_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as hold_pn
+xhold_np out_n hold_b_late plate_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as hold_pp
+xhold_plate_dummy_nn plate_n hold_b_late plate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
+xhold_plate_dummy_np plate_n hold_late plate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
+xhold_out_dummy_nn out_n hold_b_late out_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
+xhold_out_dummy_np out_n hold_late out_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
+* The hold switch is still weak at ss when the comparator starts, 2 ns after hld, so plate and out
+* have not equalized yet. Half-width dummies on both sides keep each side's charge balanced in the
+* meantime. Switch and dummies put about 40 fF on each output in normal operation.
 
 * sampling capacitors and right plates
 xsample_p plate_p right_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, as large as the plate reset can settle at ss
