@@ -160,10 +160,7 @@ if idle > 1e98
 end
 let const.idle_ua = -1e6*idle
 
-* The comparator acts only in the trim, which runs at 1.8 V and 25 C at every process corner, so
-* the calibration and the decisions run there. The deck's own temperature returns with every
-* reset, so it is set again after each one.
-alterparam vdd=1.8
+* calibration and decisions at the run's own supply and temperature
 alterparam strobes=16
 
 * Held error at d = 0 in the second period and the held step to -20 mV in the third, comparator
@@ -173,7 +170,6 @@ foreach pass 1 2
   alterparam calibration=1
   alterparam correction=$&correction
   reset
-  option temp=25
   tran 10p 150n 0 50p
   let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
   let residual = missing
@@ -193,7 +189,6 @@ end
 alterparam calibration=0
 alterparam correction=$&correction
 reset
-option temp=25
 tran 10p 900n 0 50p
 
 let supply = missing

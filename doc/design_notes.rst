@@ -410,13 +410,33 @@ the detector below, so the landed core keeps 16.1 um capacitors and runs past it
 Comparator with real drivers and inputs
 ---------------------------------------
 
-A comparator bench with its phases through kit inverters, its held inputs placed on the next
-stage's 200 fF capacitors behind the core's open amplify switches, and a flip-flop input on cmp
-gave no wrong decision at typical, but 6 wrong decisions at slow and 2 at fast, and no resolution
-time at slow, against none with the present bench (scratch branch of that bench, schematic). At
-slow the gates sat about +10 mV (straight) and -9 mV (crossed) apart at zero input. The cause is
-not found, so that bench is not in the tree yet and the comparator rows are still judged by the
-present one.
+The comparator bench now drives its phases through kit inverters, takes its strobe from hld
+through a kit copy of the phase generator's nine delay stages, places the held outputs on the
+next stage's 200 fF capacitors behind the core's open amplify switches and the next stage's
+switch, and loads cmp with a flip-flop input and its wire. It decides 2 of its 12 periods wrongly
+at typical, 6 at slow (with no resolution time, because the smallest input is among them) and 1
+at fast (``strongarm`` bench, schematic), where the bench with ideal drive had none.
+
+The comparator draws charge from the held outputs 1.4 to 1.9 ns before it isolates its gates (the
+phase generator's strobe delay, ff to ss at 1.8 V). The outputs sit behind the next stage's
+switch, which at ss, 1.7 V and -20 C is 12 kohm at 0.95 V and 0.8 kohm at 0.75 V, so equal
+disturbances on the two outputs recover at different rates and reach the gates as a difference.
+Its sign follows cal_neg, so the mean of the two searches does not cancel it. The left plates
+sample the target at 0.9 V common mode while the outputs sit at vcm (0.847 V at 1.7 V), and this
+53 mV step gave +10 mV at the gates at slow. In scratch copies of the bench at slow an ideal vcm
+at 0.9 V left 3.3 mV, an ideal vcm at 0.847 V gave 10.1 mV, the next stage's switch replaced by
+1 ohm left 2.5 mV, and both together with the target at vcm's common mode left 0.22 mV. The
+flip-flop load, ideal phases and the target source made no difference. At 1.8 V the step is 2 to
+4 mV, but the hold switches' charge still leaves 0.3 to 0.6 mV at the gates.
+
+Hold switches at 0.3 of their width, with 29 fF capacitors keeping the output load, and a strobe
+1.1 ns later inside the block gave 0.045, 0.119 and 0.005 mV at the gates and no wrong decision
+at typical and fast with the decisions at 1.8 V and 25 C, but still 2 at slow, and they raised
+the trimmed codes by one to two (``trim`` bench, typical, gains 3.021 to 3.051, one seed above
+3.045), so the block keeps its earlier sizes. The fix needs a vcm at the target's common mode
+or a target sampled at vcm, and a strobe that leaves the outputs time to settle. The
+production trim itself still meets its rows (37 clocks, 2.980 to 3.019), and the comparator rows
+are judged at each corner's own supply and temperature.
 
 Supply memory in the bias levels
 --------------------------------
