@@ -434,9 +434,10 @@ Hold switches at 0.3 of their width, with 29 fF capacitors keeping the output lo
 at typical and fast with the decisions at 1.8 V and 25 C, but still 2 at slow, and they raised
 the trimmed codes by one to two (``trim`` bench, typical, gains 3.021 to 3.051, one seed above
 3.045), so the block keeps its earlier sizes. The fix needs a vcm at the target's common mode
-or a target sampled at vcm, and a strobe that leaves the outputs time to settle. The
-production trim itself still meets its rows (37 clocks, 2.980 to 3.019), and the comparator rows
-are judged at each corner's own supply and temperature.
+or a target sampled at vcm, and a strobe that leaves the outputs time to settle. In the CI run
+of commit 05c3fe7 (schematic core) the production trim met its rows with this comparator (37
+clocks, gain 2.980 to 3.019). The comparator rows are judged at each corner's own supply and
+temperature.
 
 Supply memory in the bias levels
 --------------------------------
