@@ -761,6 +761,37 @@ unit has 1.5%, and the step at the major carry has a sigma of about 0.2 of a cod
 start pair's recovery from its threshold kick (see the optimum-time note above), which mismatch
 moves closer to the release. It waits for the same faster, regenerative detector.
 
+With the drawn core (its extraction with the junction models, the v2t still schematic, a 0.5 ns
+step bound) the same target gave codes 19 to 31 (26 without mismatch), because the drains'
+wiring lowers the core's gain at a given window by about 5%. Nineteen seeds stay inside the row
+with spreads of 0.26% to 4.19%. Seed 14 needs more than code 31 and reaches only 2.871 at 25 C
+and 2.809 at 85 C, and five seeds end at code 31, so the trim range has no room left at the top
+(21 runs in 31 minutes on four cores beside other simulations). Moving the range down by a
+larger fixed ramp capacitor would make the code-31 stop later, which already misses at the fast
+corner with 1.7 V, so the core's drain wiring is the first thing to win back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Codes
+     - Gain at -20 C
+     - Gain at 25 C
+     - Gain at 85 C
+     - Seeds outside
+   * - schematic
+     - 9 to 26
+     - 2.897 to 3.032
+     - 2.980 to 3.038
+     - 2.951 to 3.130
+     - seed 3 (3.130 at 85 C)
+   * - extracted
+     - 19 to 31
+     - 2.920 to 3.027
+     - 2.871 to 3.008
+     - 2.809 to 3.083
+     - seed 14 (2.871 at 25 C, 2.809 at 85 C, code 31)
+
 Crossings of the ranges
 -----------------------
 
