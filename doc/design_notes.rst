@@ -670,6 +670,21 @@ The core's block bench loads each output with 200 fF alone, so its schematic gai
 (3.46) lies 17% above the whole circuit's at code 16 (2.965, ``function``, schematic), whose
 outputs also carry the next stage's switch and the comparator's hold switches.
 
+Sampler with the drawn core
+---------------------------
+
+The sampler bench loads the sampler with the real core, which is now the extracted one. Its
+plates carry about 80 fF of wiring, 22 to 25 fF of it to vss, and at slow the tracking time
+constant grew from 2.08 ns to 2.21 ns, so the input settles in 11.46 time constants against the
+12 of the sampler_track_taus row and leaves 12.3 uV against the 10 uV of sampler_settle
+(``sampler`` bench, slow, extracted core). Typical and fast still meet every sampler row. A
+wider input switch adds junction and dummy capacitance on the same plates, so the plate wiring
+of the core layout is the first thing to shorten.
+
+The trim also moves with the drawn core. With the core's gain about 5% lower at a given window,
+the nominal code is 26 at typical and 31, the top of the range, at fast with 1.7 V (gain 2.960
+at 85 C and 2.995 at -20 C, ``gain`` bench, extracted core).
+
 V2T layout
 ----------
 
