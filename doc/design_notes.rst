@@ -614,6 +614,12 @@ no figure. The other whole-circuit benches took 2 minutes or less. Both the CI t
 time are now well over the plan's budget, and the per-cycle cost of the detectors is the first
 thing to win back.
 
+``.ci/run`` on a clean clone of commit 866f95e, with the drawn core in the whole circuit and the
+0.5 ns step bound, took 43.9 minutes and 283 CPU-minutes. Its ripple runs took 16.3 to 17.5
+minutes and all four finished within the bench's 30 minutes, its THD runs 12.7 to 13.5 minutes,
+its trim runs 8.8 to 9.4 minutes, its trimmed-gain runs about 3.5 minutes and its function runs
+46 s. The configurations of the drawn blocks took 17 s (cdl_core) and 45 s (v2t).
+
 Wiring capacitance of the first core layout
 -------------------------------------------
 
@@ -940,3 +946,11 @@ for the ripple and 3.37 to 4.45 mV of trip drift.
      -
      - 4.48 to 4.67 ns; 2.05 to 2.44 ns
      - the comparator stage follows its input slowly, and the stop pair sees a slower ramp
+
+The same design with the drawn core in the whole circuit (``.ci/run`` on a clean clone of commit
+866f95e, extracted core, other blocks schematic, 0.5 ns step bound) is no new attempt on these
+rows, because no circuit changed. It gave -53.83 dBc for THD at slow (-57.44 at typical, -60.88
+at fast), 1.28 to 2.55 mV for the ripple, -0.58% and -0.33% of linearity at 1.9 V with +0.11% and
+-0.16% at 1.7 V, 0.70 to 1.01 mV and 128 to 213 ps for the supply step, and 2.939 to 3.058 for
+gain_trimmed. It also missed three rows that the schematic core met: trim_gain (2.851 to 2.950,
+see the trim note), and sampler_track_taus and sampler_settle at slow (see the sampler note).

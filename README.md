@@ -82,30 +82,43 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet), from `signoff run signoff/nastrel.toml` in
-`.ci/run` on a clean clone of commit 05c3fe7 on 8 cores, which ended SIGNOFF OPEN in 43.9 minutes. The
-specification's limits are in signoff/nastrel.limits.toml.
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 866f95e
+on 8 cores (43.9 minutes for the whole of CI). cdl_core is simulated from its drawn layout
+(Magic's extraction with the kit's junction models put back, layout/extract.tcl), every other
+block from its schematic. The drawn v2t passes DRC and LVS but is judged on its own in
+signoff/v2t.toml, because its extraction stops too late (see below). The specification's limits
+are in signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| function_typical | 2.76 to 3.24 | 2.965 at code 16 | tt | schematic, `function` |
-| function_corners | 2.52 to 3.48 | 2.965 to 3.023 at code 16 | tt, slow, fast | schematic, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.966 to 3.094 | 9 supply and temperature points a corner | schematic, `gain` |
-| thd | at most -55 dBc | -62.2 dBc at best, -45.2 dBc at slow | tt, slow, fast | schematic, `thd` |
-| ripple_error | at most 1 mV | 1.81 to 4.68 mV in three runs; the fourth (slow, seed 1) did not finish within 20 minutes | slow, fast, 2 seeds | schematic, `ripple` |
-| offset_sigma | at most 6 mV | 1.55 mV | tt, 20 seeds | schematic, `offset` |
-| trim_clocks | at most 48 | 37 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 2.980 to 3.019 | tt, 3 seeds | schematic with the FSM cosimulated, `trim` |
-| supply_current | at most 120 uA | 103.6 uA | tt | schematic, `power` |
-| noise (stretch) | at most 200 uV rms | 212 to 274 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | schematic, `noise` |
+| function_typical | 2.76 to 3.24 | 2.822 at code 16 | tt | extracted core, `function` |
+| function_corners | 2.52 to 3.48 | 2.715 to 2.822 at code 16 | tt, slow, fast | extracted core, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.939 to 3.058 | 9 supply and temperature points a corner | extracted core, `gain` |
+| thd | at most -55 dBc | -57.4 dBc at tt, -60.9 dBc at fast, -53.8 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
+| ripple_error | at most 1 mV | 1.28 to 2.55 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
+| offset_sigma | at most 6 mV | 1.69 mV | tt, 20 seeds | extracted core, `offset` |
+| trim_clocks | at most 48 | 37 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| trim_gain | 2.955 to 3.045 | 2.851 to 2.950 (missed) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 105.2 uA | tt | extracted core, `power` |
+| noise (stretch) | at most 200 uV rms | 198 to 305 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-The project's own rows are in signoff/nastrel.toml. The sampler and comparator rows, memory
-(0.7 uV at most) and the latest stop (44.68 ns at slow, 43.59 ns at fast, against 45 ns) are met.
-Linearity (-1.62% at slow), the supply step (0.98 to 2.02 mV and 188 to 193 ps) and the V2T rows
-(delays of 4.5 to 4.7 ns, a stop-start difference of 2.0 to 2.4 ns, a trip drift of -16 to
--18.5 mV) are missed. Rows not met and parts not built are listed with their reasons in
-signoff/pending, and doc/design_notes.rst records the design failures met so far, the attempts on
-each missed row and the CI duration. doc/function_tt.png shows the phases, the replica's ramps
-and the outputs of a `function` run of this tree at typical (schematic), written by doc/waveforms.tcl
-(which needs gnuplot).
+The project's own rows are in signoff/nastrel.toml. Memory (20 uV at most), the sampler's
+pedestal and gain rows and the comparator's idle current and input fraction are met. Missed are
+linearity at 1.9 V (-0.58% at slow, -0.33% at fast), the latest stop at the fast corner with
+1.7 V (45.62 ns against 45 ns), the supply step (0.70 to 1.01 mV and 128 to 213 ps), the V2T
+rows (delays of 4.5 to 4.7 ns, a stop-start difference of 2.0 to 2.4 ns, a trip drift of -16 to
+-18.5 mV), the sampler's tracking at slow with the drawn core as its load (11.5 time constants
+against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 12).
+
+| drawn block | area | DRC | LVS | block row (extracted) | configuration |
+|---|---|---|---|---|---|
+| cdl_core | 180.1 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.06 to 3.25 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
+| v2t | 160.8 um by 83.5 um | no errors | match | v2t_carry_step not measured: the code-31 stop comes 50.4 to 51.4 ns into its cycle | signoff/v2t.toml, SIGNOFF OPEN |
+
+Rows not met and parts not built are listed with their reasons in signoff/pending, and
+doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
+the mismatch and crossings runs (`make mismatch`, `make crossings`) and the CI duration.
+doc/function_tt.png shows the phases, the replica's ramps and the outputs of a `function` run
+at typical (schematic core), written by doc/waveforms.tcl (which needs gnuplot), and
+doc/cdl_core.png and doc/v2t.png show the layouts (`make pictures`).
