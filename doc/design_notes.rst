@@ -691,6 +691,17 @@ The trim also moves with the drawn core. With the core's gain about 5% lower at 
 the nominal code is 26 at typical and 31, the top of the range, at fast with 1.7 V (gain 2.960
 at 85 C and 2.995 at -20 C, ``gain`` bench, extracted core).
 
+The production trim then misses trim_gain. In CI it ended at codes 23, 25 and 26 with gains of
+2.851, 2.950 and 2.935 on seeds 1 to 3, where the gain search of ``make mismatch`` needs codes 31,
+28 and 30 for the same seeds (``trim`` bench, typical, 37 clocks each, extracted core). In a
+scratch copy of the seed-1 deck with the code read at the edges of cal_neg, the straight search
+ended at code 15 and the final code was 23, so the crossed search ended at 31, the top of the
+range. Offset moves the two searches apart by the same amount in opposite directions, and the
+rounded mean cancels it only while neither search runs out of codes. With the schematic core the
+same seeds trimmed to codes 15, 27 and 16 with gains of 2.980 to 3.019. The trim needs its range
+centred again on the drawn core, which the core's drain wiring or the fixed ramp capacitor can
+give, the latter at the cost of a later code-31 stop.
+
 V2T layout
 ----------
 
