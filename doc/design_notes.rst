@@ -619,6 +619,10 @@ thing to win back.
 minutes and all four finished within the bench's 30 minutes, its THD runs 12.7 to 13.5 minutes,
 its trim runs 8.8 to 9.4 minutes, its trimmed-gain runs about 3.5 minutes and its function runs
 46 s. The configurations of the drawn blocks took 17 s (cdl_core) and 45 s (v2t).
+``.ci/run`` on a clean clone of commit 90e4abf, with the planted fault moved to the trim bank
+and the same figures in every row, took 43.1 minutes and 265 CPU-minutes and ended SIGNOFF OPEN
+for all three configurations, with 134 tests passed and none failed. Its ripple runs took 14.7
+to 15.8 minutes, its THD runs 11.7 to 12.0 and its trim runs 8.2 to 8.4.
 
 Wiring capacitance of the first core layout
 -------------------------------------------

@@ -82,8 +82,9 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 866f95e
-on 8 cores (43.9 minutes for the whole of CI). cdl_core is simulated from its drawn layout
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 90e4abf
+on 8 cores, which ended SIGNOFF OPEN for nastrel, cdl_core and v2t in 43.1 minutes (the run on
+commit 866f95e gave the same figures). cdl_core is simulated from its drawn layout
 (Magic's extraction with the kit's junction models put back, layout/extract.tcl), every other
 block from its schematic. The drawn v2t passes DRC and LVS but is judged on its own in
 signoff/v2t.toml, because its extraction stops too late (see below). The specification's limits
