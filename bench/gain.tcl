@@ -9,13 +9,19 @@ set gain [wholecircuit::gain $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $code final]
 puts "code = $code"
 puts "gain = [format %.5f $gain]"
 
-# make mismatch asks for the same code at more temperatures in one run
+# make mismatch asks for the same code at more temperatures in one run; the run's own
+# temperature reuses the gain above
 if {[info exists env(GAIN_TEMPERATURES)]} {
     set index 0
     foreach temp $env(GAIN_TEMPERATURES) {
         incr index
-        set value [wholecircuit::gain $env(SIGNOFF_VDD) $temp $code temperature_$index]
-        puts "temperature_$index = [measure::number $temp temperature]"
+        set temp [measure::number $temp temperature]
+        if {$temp == [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]} {
+            set value $gain
+        } else {
+            set value [wholecircuit::gain $env(SIGNOFF_VDD) $temp $code temperature_$index]
+        }
+        puts "temperature_$index = $temp"
         puts "gain_$index = [format %.5f $value]"
     }
 }

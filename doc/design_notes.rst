@@ -665,6 +665,20 @@ drawn sizes and takes Magic's 120 aF/um2 under each of them off the net's capaci
 That netlist is the one that signoff simulates for cdl_core, and the same match catches the
 planted layout fault.
 
+Planted circuit fault on the drawn core
+---------------------------------------
+
+The planted circuit fault wired the core's degeneration capacitors to their own halves in
+spice/cdl_core.spice. Once the whole circuit simulated the core's extraction, signoff refused
+the patched schematic as the source of that extraction ("build/layout/cdl_core.spice is not an
+extraction of this cell"), so the function run gave no value, which is no catch (``.ci/run`` on
+commit 866f95e). The fault now swaps the gates of the trim bank's bit-3 and bit-4 switches in
+spice/v2t.spice, a block that the whole circuit still simulates from its schematic. The
+``function`` bench then gives 2.647 at typical against the 2.76 of function_typical (scratch
+clone, extracted core). A patch that wires the replica's batteries to their own halves was tried
+first, but the ramps then never part, no start or stop is measured, and the run gives no value
+either. The core's own slip is covered by the layout fault.
+
 Whole circuit with the drawn core
 ---------------------------------
 

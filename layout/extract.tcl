@@ -1,16 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
 
 namespace eval extract {
     # Magic's linear capacitance of n-well and deep n-well to the substrate
     variable well_f_um2 120e-18
     variable junction_model {sky130_fd_pr__model__parasitic__diode_\S+}
-}
-
-proc extract::number {value what} {
-    if {![string is double -strict $value] || !(abs($value) < Inf)} {
-        error "$what is not a number: \"$value\""
-    }
-    return [expr {double($value)}]
 }
 
 # the schematic without the kit's junction models, and the models taken out
@@ -29,7 +23,7 @@ proc extract::split_junctions {text} {
                 if {![regexp -nocase "\\m$key\\s*=\\s*(\\S+)" $parameters -> value]} {
                     error "junction $name has no $key"
                 }
-                dict set values $key [number $value "$key of $name"]
+                dict set values $key [measure::number $value "$key of $name"]
             }
             lappend junctions [dict create name $name anode $anode cathode $cathode \
                 area [dict get $values area] line [string trim $line]]
@@ -64,7 +58,7 @@ proc extract::merge {extracted junctions} {
         if {$found < 0} {
             error "no capacitor from [lindex $pair 0] to [lindex $pair 1] for [dict get $junction name]"
         }
-        set value [number $value "capacitor $name"]
+        set value [measure::number $value "capacitor $name"]
         set left [expr {$value - $well_f_um2 * [dict get $junction area]}]
         if {$left < 0} {
             error "capacitor $name from [lindex $pair 0] to [lindex $pair 1] holds less than the well under [dict get $junction name]"
