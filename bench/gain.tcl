@@ -2,26 +2,31 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
 
-# trim at 1.8 V and 25 C, gain at the run's supply and temperature
+# one trim at 1.8 V and 25 C, then the gain at every supply and temperature point
 set code [wholecircuit::trimmed_code]
-set gain [wholecircuit::gain $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $code final]
-
 puts "code = $code"
-puts "gain = [format %.5f $gain]"
 
-# make mismatch asks for the same code at more temperatures in one run; the run's own
-# temperature reuses the gain above
+# make mismatch asks for 1.8 V at its own temperatures
+set points {}
 if {[info exists env(GAIN_TEMPERATURES)]} {
-    set index 0
     foreach temp $env(GAIN_TEMPERATURES) {
-        incr index
-        set temp [measure::number $temp temperature]
-        if {$temp == [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]} {
-            set value $gain
-        } else {
-            set value [wholecircuit::gain $env(SIGNOFF_VDD) $temp $code temperature_$index]
-        }
-        puts "temperature_$index = $temp"
-        puts "gain_$index = [format %.5f $value]"
+        lappend points [list 1.8 [measure::number $temp temperature]]
     }
+} else {
+    foreach vdd {1.7 1.8 1.9} {
+        foreach temp {-20 25 85} {
+            lappend points [list $vdd $temp]
+        }
+    }
+}
+
+set index 0
+foreach point $points {
+    lassign $point vdd temp
+    incr index
+    set gain [wholecircuit::gain $vdd $temp $code point_$index]
+    puts "vdd_$index = $vdd"
+    puts "temperature_$index = $temp"
+    puts "gain_$index = [format %.5f $gain]"
+    puts "gain = [format %.5f $gain]"
 }

@@ -9,6 +9,8 @@ namespace eval mismatch {
 
 # code and gain at each temperature of one gain run
 proc mismatch::run_gains {text} {
+    # every point also prints its value as the row's gain
+    regsub -all -line {^\s*gain\s*=.*$} $text "" text
     set figures [measure::figures $text]
     if {![dict exists $figures code]} {
         error "the run printed no code"

@@ -409,6 +409,41 @@ proc measure::held_gain {input1 output1 input2 output2} {
     return [expr {($output1 - $output2) / ($input1 - $input2)}]
 }
 
+# least-squares slope of outputs against inputs
+proc measure::slope {inputs outputs} {
+    set inputs [numbers $inputs inputs]
+    set outputs [numbers $outputs outputs]
+    set count [llength $inputs]
+    if {[llength $outputs] != $count} {
+        error "$count inputs against [llength $outputs] outputs"
+    }
+    if {$count < 2} {
+        error "slope needs at least 2 points, got $count"
+    }
+    set x [mean $inputs]
+    set y [mean $outputs]
+    set sxx 0.0
+    set sxy 0.0
+    foreach input $inputs output $outputs {
+        set sxx [expr {$sxx + ($input - $x) ** 2}]
+        set sxy [expr {$sxy + ($input - $x) * ($output - $y)}]
+    }
+    if {$sxx == 0} {
+        error "inputs are all equal ($x), so no slope can be taken"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# gain at one trim code against the gain at the reference code, in percent
+proc measure::span_pct {gain reference} {
+    set gain [number $gain gain]
+    set reference [number $reference "reference gain"]
+    if {$gain <= 0 || $reference <= 0} {
+        error "gains must be positive, got $gain and $reference"
+    }
+    return [expr {100.0 * ($gain / $reference - 1.0)}]
+}
+
 # harmonic distortion
 
 proc measure::thd_dbc {samples cycles {harmonics {2 3 4 5 6 7}}} {

@@ -342,6 +342,60 @@ test held-gain-equal-inputs {} -body {
     measure::held_gain 0.035 0.1 0.035 0.2
 } -returnCodes error -match glob -result {inputs are equal*}
 
+# least-squares slope and trim span
+
+test slope-known {} -body {
+    measure::slope {0 0.035 -0.035 0.07 -0.07} {0.004 0.109 -0.101 0.214 -0.206}
+} -match within -result {3.0 1e-9}
+
+test slope-order {} -body {
+    measure::slope {-0.07 0.07 -0.035 0.035 0} {-0.206 0.214 -0.101 0.109 0.004}
+} -match within -result {3.0 1e-9}
+
+test slope-inverted {} -body {
+    measure::slope {0 0.035 -0.035 0.07 -0.07} {0.004 -0.101 0.109 -0.206 0.214}
+} -match within -result {-3.0 1e-9}
+
+test slope-compressed-ends {} -body {
+    measure::slope {0 0.035 -0.035 0.07 -0.07} {0 0.105 -0.105 0.196 -0.196}
+} -match within -result {2.84 1e-9}
+
+test slope-lengths {} -body {
+    measure::slope {0 0.035 -0.035} {0 0.1}
+} -returnCodes error -result {3 inputs against 2 outputs}
+
+test slope-equal-inputs {} -body {
+    measure::slope {0.035 0.035} {0.1 0.2}
+} -returnCodes error -match glob -result {inputs are all equal*}
+
+test slope-garbled {} -body {
+    measure::slope {0 0.035 -0.035} {0 0.1 failed}
+} -returnCodes error -match glob -result {*not a number: "failed"}
+
+test slope-empty {} -body {
+    measure::slope {} {}
+} -returnCodes error -result {inputs is empty}
+
+test span-down {} -body {
+    measure::span_pct 2.52 3.0
+} -match within -result {-16.0 1e-9}
+
+test span-up {} -body {
+    measure::span_pct 3.45 3.0
+} -match within -result {15.0 1e-9}
+
+test span-swapped {} -body {
+    measure::span_pct 3.0 2.52
+} -match within -result {19.0476 1e-4}
+
+test span-zero-reference {} -body {
+    measure::span_pct 2.5 0
+} -returnCodes error -match glob -result {gains must be positive*}
+
+test span-garbled {} -body {
+    measure::span_pct nan 3.0
+} -returnCodes error -match glob -result {*not a number: "nan"}
+
 # harmonic distortion
 
 proc tone {count cycles amplitudes} {

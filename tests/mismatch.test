@@ -47,6 +47,12 @@ test judge-low "a gain under 2.88 is outside" -body {
     dict get [mismatch::judge {-20 2.879 25 2.95 85 3.0}] inside
 } -result 0
 
+test run-row-gains "the row's gain, printed once a point with different values, is left to the numbered gains" -body {
+    set run [mismatch::run_gains [log {"code = 14" "vdd_1 = 1.8" "temperature_1 = -20" "gain_1 = 2.9"
+        "gain = 2.9" "vdd_2 = 1.8" "temperature_2 = 85" "gain_2 = 3.1" "gain = 3.1"}]]
+    list [dict get $run code] [dict get $run gains]
+} -result {14 {-20.0 2.9 85.0 3.1}}
+
 test run-missing-gain "a temperature without its gain fails" -body {
     mismatch::run_gains [log {"code = 3" "gain = 3.0" "temperature_1 = -20" "gain_1 = 2.9" "temperature_2 = 85"}]
 } -returnCodes error -match glob -result {*gain_2*missing*}
