@@ -20,12 +20,12 @@ rsp src_p s_p 1k
 rsn src_n s_n 1k
 
 * phases through two kit inverters each, with the phase generator's drive strengths
-* The amplify window is the whole circuit's at typical and code 16, 7.88 ns between
-* the 0.9 V crossings of amp, and it starts 7.4 ns after the reset release as there.
+* The amplify window is the whole circuit's at typical and code 16, 6.29 ns between
+* the 0.9 V crossings of amp, and it starts 7.0 ns after the reset release as there.
 vrst rst_in 0 pulse({vdd} 0 25.2n 0.1n 0.1n 25n 50n)
 vorst orst_in 0 pulse({vdd} 0 25.2n 0.1n 0.1n 27n 50n)
 vsh sh_in 0 pulse(0 {vdd} 26.3n 0.1n 0.1n 23.5n 50n)
-vamp amp_in 0 pulse(0 {vdd} 32.7n 0.1n 0.1n 7.77n 50n)
+vamp amp_in 0 pulse(0 {vdd} 32.34n 0.1n 0.1n 6.18n 50n)
 xirst rst_in rst_m vdd vss bench_inv wn=2 wp=4
 xirstb rst_m rst vdd vss bench_inv wn=2 wp=4
 xirstc rst rst_b vdd vss bench_inv wn=2 wp=4

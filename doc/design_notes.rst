@@ -224,12 +224,12 @@ The rest of the bend came from the ramps' swing of about 180 mV a side against 1
 through the pairs' output conductance. The window also changed by 16% from 1.7 to 1.9 V at 25 C
 (scratch runs at typical, code 16, schematic).
 
-The replica now has half the core's width and bias current with the same batteries, a 30 mV differential
-step at 1.8 V (5 fF step capacitors on 0.25 pF gates) and a heavier ramp load (an 8 fF bank unit
-a code), so the ramps swing only about four times the step. The slope ratio from the start to
-the stop threshold is 1.35 to 1.5, and with the thresholds lowered to about 35 mV and 170 mV of
-ramp difference the held gain at code 16 changed by 0.3% from 1.7 to 1.9 V at 25 C (scratch runs
-at typical, schematic).
+The replica was given half the core's width and bias current (0.7 of the retuned core's, see the
+note on the reach of the trim bank) with the same batteries, a 30 mV differential step at 1.8 V
+(5 fF step capacitors on 0.25 pF gates) and a heavier ramp load (an 8 fF bank unit a code), so the
+ramps swing only about four times the step. The slope ratio from the start to the stop threshold is
+1.35 to 1.5, and with the thresholds lowered to about 35 mV and 170 mV of ramp difference the held
+gain at code 16 changed by 0.3% from 1.7 to 1.9 V at 25 C (scratch runs at typical, schematic).
 
 Core gain over temperature with a proportional window
 -----------------------------------------------------
@@ -404,8 +404,9 @@ That retune was tried on the second design in scratch copies: degeneration capac
 window. The ramp then reached the start threshold 1.5 to 2 ns after the detectors' release, while
 the start pair's inverter on the falling ramp was still recovering from its threshold kick, and
 the window jumped by up to 14% between neighbouring supply points (tt, code 16, nine points,
-schematic). Moving the start threshold later pushed stop past 45 ns at 85 C. The retune waits for
-the detector below, so the landed core keeps 16.1 um capacitors and runs past its optimum time.
+schematic). Moving the start threshold later pushed stop past 45 ns at 85 C, so that retune was
+not kept. The core was retuned later through its pair widths instead, which leaves the replica's
+current and the ramp's timing alone (see the note on the reach of the trim bank).
 
 Comparator with real drivers and inputs
 ---------------------------------------
@@ -705,9 +706,9 @@ constant grew from 2.08 ns to 2.21 ns, so the input settles in 11.46 time consta
 wider input switch adds junction and dummy capacitance on the same plates, so the plate wiring
 of the core layout is the first thing to shorten.
 
-The trim also moves with the drawn core. With the core's gain about 5% lower at a given window,
-the nominal code is 26 at typical and 31, the top of the range, at fast with 1.7 V (gain 2.960
-at 85 C and 2.995 at -20 C, ``gain`` bench, extracted core).
+The trim also moved with the drawn core. With the core's gain about 5% lower at a given window,
+the nominal code was 26 at typical and 31, the top of the range, at fast with 1.7 V (gain 2.960
+at 85 C and 2.995 at -20 C, ``gain`` bench, extracted core, before the retune of the core).
 
 The production trim then misses trim_gain. In CI it ended at codes 23, 25 and 26 with gains of
 2.851, 2.950 and 2.935 on seeds 1 to 3, where the gain search of ``make mismatch`` needs codes 31,
@@ -716,9 +717,8 @@ scratch copy of the seed-1 deck with the code read at the edges of cal_neg, the 
 ended at code 15 and the final code was 23, so the crossed search ended at 31, the top of the
 range. Offset moves the two searches apart by the same amount in opposite directions, and the
 rounded mean cancels it only while neither search runs out of codes. With the schematic core the
-same seeds trimmed to codes 15, 27 and 16 with gains of 2.980 to 3.019. The trim needs its range
-centred again on the drawn core, which the core's drain wiring or the fixed ramp capacitor can
-give, the latter at the cost of a later code-31 stop.
+same seeds trimmed to codes 15, 27 and 16 with gains of 2.980 to 3.019. The retune described in
+the note on the reach of the trim bank brought the nominal code back to 16.
 
 V2T layout
 ----------
@@ -754,10 +754,14 @@ Failures met while drawing it:
   came to 1.14 (typical), 1.00 (slow) and 1.22 (fast), against 0.94, 0.91 and 0.98 on the
   schematic.
 
-The v2t_carry_step row is still unmet, because on the extracted layout the code-31 stop comes
+The v2t_carry_step row was first unmet, because on the extracted layout the code-31 stop came
 50.40 ns (typical), 51.36 ns (slow) and 50.93 ns (fast) into its cycle, after the next clock
 edge, against 42.71, 43.28 and 42.79 ns on the schematic (``v2t_bank`` bench, signoff run and
-schematic runs). In scratch copies of the typical run with groups of wiring capacitance removed,
+schematic runs, 8.8 um fixed ramp capacitors). With the 6 um fixed capacitors of the note on the
+reach of the trim bank the code-31 stop comes 47.72 ns (typical), 48.81 ns (slow) and 48.01 ns
+(fast) into its cycle and the carry step is 1.21, 1.05 and 1.30 mean code steps (``signoff run
+signoff/v2t.toml``, extracted v2t), so the row is met, while the stop still comes later than
+the 45 ns that the whole circuit allows. In scratch copies of the typical run with groups of wiring capacitance removed,
 the code-31 stop came at 42.72 ns with no wiring, 45.91 ns without the detectors' inner-node
 wiring, 48.55 ns without the ramp wiring, 49.17 ns without the detector-input wiring and 49.60 ns
 without the bottom-plate wiring. The detector's first stage and comparator run at about 1 uA a
@@ -841,6 +845,127 @@ corner with 1.7 V, so the core's drain wiring is the first thing to win back.
      - 2.871 to 3.008
      - 2.809 to 3.083
      - seed 14 (2.871 at 25 C, 2.809 at 85 C, code 31)
+   * - extracted, retuned
+     - 10 to 24
+     - 2.901 to 3.044
+     - 2.976 to 3.018
+     - 2.881 to 3.202
+     - seeds 5, 12 and 15 (3.139, 3.131 and 3.202 at 85 C)
+
+With the retuned core of the note on the reach of the trim bank, the codes are 10 to 24 (sigma
+3.5 codes) and no seed reaches either end of the range (21 runs in 29 minutes on four cores beside
+other simulations). Seventeen seeds stay inside the row. Seeds 5, 12 and 15 leave it at 85 C, with
+spreads of 6.1%, 6.3% and 10.1%, and the widest spread grew from 4.9% to 10.1%, because at the
+core's optimum time the gain follows a window error about twice as steeply as before. Seed 15 reads
+2.901 at -20 C and 3.202 at 85 C. The production trim of the ``trim`` bench ends on codes 20, 16
+and 18 for seeds 1 to 3, where this gain search picks 20, 17 and 19.
+
+Reach of the trim bank
+----------------------
+
+The ``span`` bench runs the whole circuit at codes 0, 16 and 31 with the code pins static, two
+settling cycles at zero and one held sample each at 0, +35, -35, +70 and -70 mV, and takes the
+least-squares slope as the gain. On the circuit of the CI run of commit 90e4abf it gave 2.436,
+2.818 and 3.066 at typical, so code 0 reached -13.6% and code 31 +8.8% of the code-16 gain, where
+the bank must span 16% either way (``span`` bench, typical, extracted core, v2t schematic). The
+windows were 5.41, 7.92 and 10.46 ns.
+
+With the core's window forced from a bench source through kit inverters (scratch copy of the
+whole circuit, typical, code 16), the held gain was 1.84 at 3 ns, 2.36 at 5 ns, 2.70 at 7 ns,
+2.94 at 9 ns, 3.11 at 11 ns and 3.23 at 13 ns. These follow the CDL law A = 2 A_opt W / (t + W)
+within 0.5%, with A_opt = 2.09 and t = 3.8 ns (2.32 and 4.9 ns at slow, 1.98 and 3.9 ns at
+fast). With the loads of the drawn outputs the core's optimum gain was therefore 2.1, and the
+window reached a gain of 3.0 only at about twice the core's optimum time, where the gain's
+logarithmic slope against the window is 1/(1 + W/t), about 0.33 instead of 0.5 at the optimum.
+The fixed part of the window (the fixed ramp capacitors, the detector inputs and the stop pair's
+extra delay) was worth about 34 codes, so the bank moved the window only from 0.68 to 1.32 times
+its code-16 length. Both together gave the -14% and +9%.
+
+Three changes mend it. The degeneration capacitors are 1.65 times larger (20.68 um, drawn as
+units of 10.34 um), which brings the optimum gain near 3.0 on the loaded outputs. The input pairs
+are 0.7 times as wide (21 um and 42 um, fingers of 5.25 um), which lowers the core's current and,
+with the larger capacitors, lengthens its optimum time by about 2.3 times onto the window. The
+replica keeps its devices and its current, so the window does not move with the core, unlike the
+earlier retune through vbn (see the optimum-time note). The fixed ramp capacitors are 6 um
+instead of 8.8 um, so the code-16 window falls from 7.9 ns to 6.3 ns at typical and the bank moves
+it from 0.62 to 1.38 times that length. The sizes came from scratch runs on the extracted netlist
+with the devices' sizes edited, which gave the following spans at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed capacitor, degeneration area, pair width
+     - Code 31 at typical
+     - At slow
+     - At fast
+   * - 7 um, 1.46, 0.79
+     - +14.9%
+     - +17.9%
+     - +13.3%
+   * - 7 um, 1.62, 0.65
+     - +17.0%
+     - +20.3%
+     - +15.1%
+   * - 6 um, 1.60, 0.70
+     - +17.9%
+     - +21.4%
+     - +16.0%
+
+With the layout redrawn and extracted, the ``span`` bench gives the figures below (signoff run of
+the changed tree, extracted core, v2t schematic with its estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at codes 0, 16 and 31
+     - Code 0 against 16
+     - Code 31 against 16
+     - Windows (ns)
+   * - typical
+     - 2.256, 3.018, 3.566
+     - -25.3%
+     - +18.2%
+     - 3.88, 6.29, 8.68
+   * - slow
+     - 2.019, 2.912, 3.544
+     - -30.7%
+     - +21.7%
+     - 3.59, 6.06, 8.55
+   * - fast
+     - 2.322, 3.007, 3.497
+     - -22.8%
+     - +16.3%
+     - 4.34, 6.83, 9.35
+
+Each corner's gain search at 1.8 V and 25 C now ends on code 16, and at typical the search read
+2.976, 3.018 and 3.058 at codes 15, 16 and 17, about 1.4% of gain a code (``gain`` bench in the
+same run). In that run linearity is met at both supply ends of slow and fast (-0.08% to +0.05%),
+the latest stop is 43.02 ns (fast, 1.7 V), THD is -70.6 dBc at typical and -71.6 dBc at fast,
+gain_trimmed spans 2.920 to 3.071 over its 27 points, cdl_core_gain is 3.31 to 3.35, the supply
+current 103.4 uA and the offset sigma 2.00 mV, up from 1.69 mV with the narrower pairs.
+
+Three rows that were already missed came out worse. At the optimum the gain follows the window
+with a logarithmic slope of about 0.5 instead of 0.33, on a window 20% shorter, so each
+picosecond of stop shift costs about twice the gain error it did, while the stop shift for a
+50 mV supply step hardly changed (125 to 197 ps against 128 to 213 ps). The supply-step error is
+1.35 to 2.06 mV (0.70 to 1.01 mV before), the ripple error 1.91 to 3.22 mV (1.28 to 2.55 mV) and
+the noise estimate 254 to 402 uV (198 to 305 uV), whose V2T term grows the same way.
+
+THD at slow fell from -53.83 dBc to -49.98 dBc, with the second and fifth harmonics at -53.6 and
+-53.1 dBc (that run's deck repeated in a scratch folder with its waveforms kept, code 16). With
+the window forced (scratch copy, code 16) and 100 ohm in place of the next stage's switch, the
+held-gain linearity (70 mV against 35 mV) crosses zero near 9 ns at typical, 8.7 ns at slow and
+6.5 ns at fast. Typical stays within 0.2% from 4 ns to 8 ns, but slow is +0.62% at 6 ns, because
+the CDL law bends more as the thermal voltage falls. With the real switch the linearity at slow
+is -0.80% at 4 ns, -0.19% at 6 ns, +0.97% at 8 ns and +1.67% at 10 ns, so the switch compresses
+at short windows and expands at long ones, where it leaves the output ahead of its capacitor (a
+regular pfet nearly off near 1 V, an lvt nfet with 0.7 V of gate drive). With ideal amplify
+switches the slow figures are +1.8% to +2.1%, so the amplify switches are not the cause. A
+held-output sweep at slow over 11 levels up to 87.5 mV gives about -50 dBc as a THD estimate with
+either load. The slow miss is therefore the core's expansion with the code-16 window of 6.07 ns at
+about 0.7 of its optimum time at that corner, and it waits on a window that sits nearer the
+core's optimum in the cold corner.
 
 Crossings of the ranges
 -----------------------
@@ -909,6 +1034,64 @@ wrongly, so no resolution time was measured. The sampler, the memory and the V2T
 the values of the corners. The supply current reaches 126.1 uA at the fast corner itself (a
 separate ``power`` run) and 127.5 uA with high passives, over the 120 uA that the specification
 sets at typical only.
+
+With the retuned core and the 6 um fixed ramp capacitors (``make crossings`` on the changed tree,
+extracted core, other blocks schematic), the figures are the following. Linearity and the latest
+stop are given at 1.7 V and 1.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - ff, 1.7 V, 85 C, low
+     - ss, 1.7 V, -20 C, low
+     - ff, 1.9 V, 85 C, high
+   * - linearity (%)
+     - -0.08, +0.05
+     - -0.04, -0.08
+     - -0.77, -0.20
+     - +0.04, -0.07
+   * - memory (uV)
+     - 15.5
+     - 13.1
+     - 2.5
+     - 12.3
+   * - stop at code 31 (ns)
+     - 42.66, 40.69
+     - 43.02, 41.26
+     - 41.31, 39.54
+     - 44.87, 43.11
+   * - V2T delay, worst (ns)
+     - 4.26
+     - 4.05
+     - 4.55
+     - 3.85
+   * - V2T delay difference, worst (ns)
+     - 1.69
+     - 1.91
+     - 2.07
+     - 1.67
+   * - sampler tracking (time constants)
+     - 11.5
+     - 15.5
+     - 14.1
+     - 13.9
+   * - comparator wrong decisions
+     - 6
+     - 0
+     - 4
+     - 2
+   * - supply current (uA)
+     - 91.3
+     - 109.9
+     - 90.2
+     - 126.7
+
+The latest stop now falls inside 45 ns at every crossing, with 0.13 ns to spare at ff, 1.7 V,
+85 C and high passives. Linearity misses at ss, 1.7 V, -20 C with low passives (-0.77%), the only
+case outside the row, whose cause has not been looked into yet. It is listed in signoff/pending.
+The comparator figures come from its bench with real drivers (see the comparator note).
 
 Rows still missed
 -----------------
@@ -983,3 +1166,13 @@ at fast), 1.28 to 2.55 mV for the ripple, -0.58% and -0.33% of linearity at 1.9 
 -0.16% at 1.7 V, 0.70 to 1.01 mV and 128 to 213 ps for the supply step, and 2.939 to 3.058 for
 gain_trimmed. It also missed three rows that the schematic core met: trim_gain (2.851 to 2.950,
 see the trim note), and sampler_track_taus and sampler_settle at slow (see the sampler note).
+
+Attempt 4 is the retune of the core and the fixed ramp capacitors in the note on the reach of the
+trim bank, run whole by ``signoff run`` on the changed tree (extracted core, other blocks
+schematic). Linearity and the latest stop are met there, and THD is met at typical and fast. The
+rows still missed gave -49.98 dBc for THD at slow, 1.91 to 3.22 mV for the ripple, 1.35 to
+2.06 mV and 125 to 197 ps for the supply step, -18.6 to -20.8 mV of trip drift, detector delays of
+4.03 to 4.26 ns and a delay difference of 1.69 to 1.91 ns. With the core at its optimum time the
+gain follows the window about twice as steeply, so the ripple and supply-step errors now rest on
+the detector's stop shift, and THD at slow on how closely the window follows the core's optimum
+time at the cold corner.

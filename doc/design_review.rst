@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases against
-the requirements and the plan, and ran nothing. A second review of the plan added cases
-12 to 14. The first whole circuit was reviewed from its netlists, benches and waveforms and by
-diagnostic runs in scratch copies, and its findings are cases 15 to 28. Each row gives the failing case, its severity, the fix taken into the design and the
-test or run that covers it in this project.
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases against the
+requirements and the plan, and ran nothing. A second review of the plan added cases 12 to 14. The
+first whole circuit was reviewed from its netlists, benches and waveforms and by diagnostic runs in
+scratch copies, and its findings are cases 15 to 28. The review of the drawn core numbered its
+cases 29 to 40, which enter this table as their fixes land, and case 41 came from the whole-circuit
+gain at the ends of the trim range. Each row gives the failing case, its severity, the fix taken
+into the design and the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,8 @@ test or run that covers it in this project.
        2 mV threshold difference, which a gain row without mismatch cannot see.
      - medium
      - The first cut's replica devices were twice the core's. The second design runs the replica
-       at half the core's current (finding 27), so its devices are half the core's and the
-       threshold difference has about 2.5 mV sigma against the 1 mV planned.
+       at 0.7 of the core's current (finding 27), with devices 0.7 of the core's, and the
+       threshold difference had about 2.5 mV sigma against the 1 mV planned.
      - not built yet: a make target for gain over temperature with 20 seeds at typical (listed in
        signoff/pending)
    * - 10
@@ -134,7 +136,7 @@ test or run that covers it in this project.
      - The replica's gates took 115.6 mV for its step, twice the core's full scale, and its ramp
        grew 7% to 9% faster for the full step than for a quarter one at slow.
      - high
-     - The replica's step is small-signal (30 mV differential at 1.8 V), at half the core's
+     - The replica's step is small-signal (30 mV differential at 1.8 V), at 0.7 of the core's
        current with large batteries, so its ramp stays near linear.
      - v2t bench (slope ratio); gain_trimmed at -20 C
    * - 18
@@ -206,3 +208,9 @@ test or run that covers it in this project.
      - high
      - t_opt of about 8 ns at 25 C, and the latest stop before 45 ns.
      - stop_latest (slow, fast)
+   * - 41
+     - Codes 0 and 31 moved gain -13.6% and +8.8% at typical: the core ran at twice its optimum
+       time, and fixed ramp capacitance equalled 34 codes.
+     - high
+     - Degeneration 1.65 times, pairs 0.7 times, 6 um fixed ramp capacitors.
+     - trim_span_down, trim_span_up

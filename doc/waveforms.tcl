@@ -1,4 +1,4 @@
-# writes doc/function_tt.png from the function bench at the typical corner (schematic);
+# writes doc/function_tt.png from the function bench at the typical corner;
 # run from the project root: tclsh doc/waveforms.tcl (needs signoff and gnuplot)
 
 set out build/signoff/waveforms

@@ -171,12 +171,12 @@ set groups {
     npair {
         {xrnp  nfet_01v8 1   0.15 snp rst vss vss}
         {xrnn  nfet_01v8 1   0.15 snn rst vss vss}
-        {dn1   nfet_01v8 7.5 0.5 vss vss vss vss 2}
-        {xmnpa nfet_01v8 7.5 0.5 dnp gnp snp vss 2}
-        {xmnna nfet_01v8 7.5 0.5 dnn gnn snn vss 2}
-        {xmnnb nfet_01v8 7.5 0.5 dnn gnn snn vss 2}
-        {xmnpb nfet_01v8 7.5 0.5 dnp gnp snp vss 2}
-        {dn2   nfet_01v8 7.5 0.5 vss vss vss vss 2}
+        {dn1   nfet_01v8 5.25 0.5 vss vss vss vss 2}
+        {xmnpa nfet_01v8 5.25 0.5 dnp gnp snp vss 2}
+        {xmnna nfet_01v8 5.25 0.5 dnn gnn snn vss 2}
+        {xmnnb nfet_01v8 5.25 0.5 dnn gnn snn vss 2}
+        {xmnpb nfet_01v8 5.25 0.5 dnp gnp snp vss 2}
+        {dn2   nfet_01v8 5.25 0.5 vss vss vss vss 2}
         {xcnp  nfet_01v8 0.5 0.15 dnp rst vss vss}
         {xcnn  nfet_01v8 0.5 0.15 dnn rst vss vss}
     }
@@ -198,12 +198,12 @@ set groups {
         {xcpp  pfet_01v8 0.5 0.15 dpp rst_b vdd vdd}
         {xcpn  pfet_01v8 0.5 0.15 dpn rst_b vdd vdd}
     }
-    dummy1 {{dp1 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
-    pair1 {{xmppa pfet_01v8 7.5 0.5 dpp gpp spp spp 4}}
-    pair2 {{xmpna pfet_01v8 7.5 0.5 dpn gpn spn spn 4}}
-    pair3 {{xmpnb pfet_01v8 7.5 0.5 dpn gpn spn spn 4}}
-    pair4 {{xmppb pfet_01v8 7.5 0.5 dpp gpp spp spp 4}}
-    dummy2 {{dp2 pfet_01v8 7.5 0.5 vdd vdd vdd vdd 2}}
+    dummy1 {{dp1 pfet_01v8 5.25 0.5 vdd vdd vdd vdd 2}}
+    pair1 {{xmppa pfet_01v8 5.25 0.5 dpp gpp spp spp 4}}
+    pair2 {{xmpna pfet_01v8 5.25 0.5 dpn gpn spn spn 4}}
+    pair3 {{xmpnb pfet_01v8 5.25 0.5 dpn gpn spn spn 4}}
+    pair4 {{xmppb pfet_01v8 5.25 0.5 dpp gpp spp spp 4}}
+    dummy2 {{dp2 pfet_01v8 5.25 0.5 vdd vdd vdd vdd 2}}
     pbias {
         {xrpp  pfet_01v8 2   0.15 spp rst_b vdd vdd}
         {xrpn  pfet_01v8 2   0.15 spn rst_b vdd vdd}
@@ -443,14 +443,14 @@ set caps {
     {xccpn 15.66 s_n gpn}
     {xkp 2.678 gnp dpp}
     {xkn 2.678 gnn dpn}
-    {xcd1a 8.05 spp snn}
-    {xcd2a 8.05 spn snp}
-    {xcd2b 8.05 spn snp}
-    {xcd1b 8.05 spp snn}
-    {xcd2c 8.05 spn snp}
-    {xcd1c 8.05 spp snn}
-    {xcd1d 8.05 spp snn}
-    {xcd2d 8.05 spn snp}
+    {xcd1a 10.34 spp snn}
+    {xcd2a 10.34 spn snp}
+    {xcd2b 10.34 spn snp}
+    {xcd1b 10.34 spp snn}
+    {xcd2c 10.34 spn snp}
+    {xcd1c 10.34 spp snn}
+    {xcd1d 10.34 spp snn}
+    {xcd2d 10.34 spn snp}
 }
 
 set cursor 2.0

@@ -250,8 +250,8 @@ for {set row 0} {$row < 3} {incr row} {
         lappend right [bank_unit n $bit]
     }
     if {$row == 1} {
-        lappend left {clp 8.8 ramp_p vss}
-        set right [linsert $right 0 {cln 8.8 ramp_n vss}]
+        lappend left {clp 6 ramp_p vss}
+        set right [linsert $right 0 {cln 6 ramp_n vss}]
     }
     lappend bank [list $left $right]
 }

@@ -29,18 +29,18 @@ xsha_tub vss s_p sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27 
 xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27
 
 * pmos n-wells to the substrate, four drawn wells on each source
-xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=121.6 perim=100.8
-xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=121.6 perim=100.8
+xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=92.3 perim=82.8
+xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=92.3 perim=82.8
 
 * input pairs
-xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
-xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.6 ps=42.6 $ current for an optimum time on the code-16 window
+xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.6 ps=42.6
+xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=42 l=0.5 ad=12.18 as=12.18 pd=84.6 ps=84.6
+xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=42 l=0.5 ad=12.18 as=12.18 pd=84.6 ps=84.6
 
 * cross-coupled degeneration and battery
-xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcd1 spp snn sky130_fd_pr__cap_mim_m3_1 w=20.68 l=20.68 $ optimum gain of about 3 on the loaded outputs
+xcd2 spn snp sky130_fd_pr__cap_mim_m3_1 w=20.68 l=20.68
 
 * common-mode compensation: each pmos drain falls from vdd and each nmos drain rises from
 * vss when the amplify switches close, and without these the outputs lost about 60 mV of

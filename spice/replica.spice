@@ -31,17 +31,17 @@ xbppp gpp rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xbpnn gpn rst vbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpnp gpn rst_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos n-wells to the substrate, half the core's
+* pmos n-wells to the substrate, in the ratio of the pairs
 xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=65 perim=33
 xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=65 perim=33
 
-* pairs, half the core
+* pairs, 0.7 of the core's width
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
 xmnn dnn gnn snn vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
 xmpp dpp gpp spp spp sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmpn dpn gpn spn spn sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* Batteries of twelve times the core's capacitor at half its current, so that the ramp's
+* Batteries of about seven times the core's capacitor at 0.7 of its current, so that the ramp's
 * slope falls by less than half from the start threshold to the stop threshold.
 * The ramps swing only about four times the step, to keep the output conductance
 * of the pairs from bending them.

@@ -44,8 +44,10 @@ xb2p out_b w vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 .subckt v2t ramp_p ramp_n c0 c1 c2 c3 c4 ch rst rst_b thr thr_b ibias stop_b start_b vdd vss
 
 * fixed ramp capacitors
-xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
-xcln ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
+* Kept small against the bank, so that the 32 codes move the window from about 0.6 to
+* 1.4 times its code-16 length and the gain by more than 16% either way.
+xclp ramp_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcln ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * trim bank p, one 8 fF unit a code step, the half step from two units in series
 xbhp ramp_p bmp sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9

@@ -42,7 +42,7 @@ is synthesised logic beside it and drives the code and calibration pins.
 | tgt_p, tgt_n | in | target 3 Vcal, subtracted in the comparator |
 | out_p, out_n | out | held residue times 3.0; the next stage must open its sampling switch within 1 ns of the rising clock edge, and the output reset starts 2 ns after it |
 | pd | in | power-down, holds the reset state with the bias off |
-| c0 to c4, ch | in | trim code (code 16 nominal, about 1% of gain a code) and the half-code capacitor used by the searches |
+| c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
 | cmp | out | comparator decision, valid before the next rising clock edge |
 
@@ -82,44 +82,46 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 90e4abf
-on 8 cores, which ended SIGNOFF OPEN for nastrel, cdl_core and v2t in 43.1 minutes (the run on
-commit 866f95e gave the same figures). cdl_core is simulated from its drawn layout
-(Magic's extraction with the kit's junction models put back, layout/extract.tcl), every other
-block from its schematic. The drawn v2t passes DRC and LVS but is judged on its own in
-signoff/v2t.toml, because its extraction stops too late (see below). The specification's limits
-are in signoff/nastrel.limits.toml.
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit CICOMMIT
+on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in CIMINUTES
+minutes. cdl_core is simulated from its drawn layout (Magic's extraction with the kit's junction
+models put back, layout/extract.tcl), every other block from its schematic. The drawn v2t passes
+DRC and LVS and its block row but is judged on its own in signoff/v2t.toml, because its
+extraction stops too late for the whole circuit (see below). The specification's limits are in
+signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| function_typical | 2.76 to 3.24 | 2.822 at code 16 | tt | extracted core, `function` |
-| function_corners | 2.52 to 3.48 | 2.715 to 2.822 at code 16 | tt, slow, fast | extracted core, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.939 to 3.058 | 9 supply and temperature points a corner | extracted core, `gain` |
-| thd | at most -55 dBc | -57.4 dBc at tt, -60.9 dBc at fast, -53.8 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
-| ripple_error | at most 1 mV | 1.28 to 2.55 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
-| offset_sigma | at most 6 mV | 1.69 mV | tt, 20 seeds | extracted core, `offset` |
+| function_typical | 2.76 to 3.24 | 3.017 at code 16 | tt | extracted core, `function` |
+| function_corners | 2.52 to 3.48 | 2.917 to 3.017 at code 16 | tt, slow, fast | extracted core, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.920 to 3.071, trimmed to code 16 at each corner | one trim a corner, 9 supply and temperature points | extracted core, `gain` |
+| thd | at most -55 dBc | -70.6 dBc at tt, -71.6 dBc at fast, -50.0 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
+| ripple_error | at most 1 mV | 1.91 to 3.22 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
+| offset_sigma | at most 6 mV | 2.00 mV | tt, 20 seeds | extracted core, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 2.851 to 2.950 (missed) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| supply_current | at most 120 uA | 105.2 uA | tt | extracted core, `power` |
-| noise (stretch) | at most 200 uV rms | 198 to 305 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
+| trim_gain | 2.955 to 3.045 | 2.945 to 3.002 (missed on one seed) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 103.4 uA | tt | extracted core, `power` |
+| trim_span_down | at most -16% | -22.8% to -30.7% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
+| trim_span_up | at least 15% | +16.3% to +21.7% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
+| noise (stretch) | at most 200 uV rms | 254 to 402 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-The project's own rows are in signoff/nastrel.toml. Memory (20 uV at most), the sampler's
-pedestal and gain rows and the comparator's idle current and input fraction are met. Missed are
-linearity at 1.9 V (-0.58% at slow, -0.33% at fast), the latest stop at the fast corner with
-1.7 V (45.62 ns against 45 ns), the supply step (0.70 to 1.01 mV and 128 to 213 ps), the V2T
-rows (delays of 4.5 to 4.7 ns, a stop-start difference of 2.0 to 2.4 ns, a trip drift of -16 to
--18.5 mV), the sampler's tracking at slow with the drawn core as its load (11.5 time constants
-against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 12).
+The project's own rows are in signoff/nastrel.toml. Linearity (-0.08% to +0.05% at both supply
+ends), memory (16 uV at most), the latest stop (43.0 ns at most), the sampler's pedestal and gain
+rows and the comparator's idle current and input fraction are met. Missed are the supply step
+(1.35 to 2.06 mV and 125 to 197 ps), the V2T rows (delays of 4.0 to 4.3 ns, a stop-start
+difference of 1.7 to 1.9 ns, a trip drift of -18.6 to -20.8 mV), the sampler's tracking at slow
+with the drawn core as its load (11.5 time constants against 12), and the comparator's decisions
+with real drivers (1 to 6 wrong of 12).
 
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
-| cdl_core | 180.1 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.06 to 3.25 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
-| v2t | 160.8 um by 83.5 um | no errors | match | v2t_carry_step not measured: the code-31 stop comes 50.4 to 51.4 ns into its cycle | signoff/v2t.toml, SIGNOFF OPEN |
+| cdl_core | 198.4 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.31 to 3.35 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
+| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle | signoff/v2t.toml, SIGNOFF PASS |
 
 Rows not met and parts not built are listed with their reasons in signoff/pending, and
 doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
 the mismatch and crossings runs (`make mismatch`, `make crossings`) and the CI duration.
 doc/function_tt.png shows the phases, the replica's ramps and the outputs of a `function` run
-at typical (schematic core), written by doc/waveforms.tcl (which needs gnuplot), and
+at typical (extracted core), written by doc/waveforms.tcl (which needs gnuplot), and
 doc/cdl_core.png and doc/v2t.png show the layouts (`make pictures`).
