@@ -654,11 +654,14 @@ Junction models of the drawn core
 ---------------------------------
 
 The tubs of the plate short and the n-wells of the pmos pair carry the kit's junction models in
-the schematic, now at their drawn sizes (43.8 um2 and 27 um for each tub's deep n-well, 121.6 um2
-and 100.8 um for the four wells of each pmos source). Magic draws no device for a well junction
-and extracts it as linear area capacitance to the substrate, 120 aF/um2, which gives 14.6 fF for
-one source's wells where the kit's model gives 50.5 fF at 1.2 V, and 5.3 fF for a tub where it
-gives 20.2 fF at 0.9 V (ac analysis of the two models at typical, scratch deck). signoff's own
+the schematic at their drawn sizes (43.8 um2 and 27 um for each tub's deep n-well, 68.5 um2 and
+47.7 um for the two wells of each pmos source, measured on the n-well and deep n-well shapes of
+build/layout/cdl_core.gds with KLayout). The schematic first carried 121.6 um2 and 100.8 um for
+each source, four wells of the dummies' width, where the layout draws two wells of the pair's
+width on each source; the retune of the core corrected it. Magic draws no device for a well
+junction and extracts it as linear area capacitance to the substrate, 120 aF/um2, which gives
+8.2 fF for one source's wells where the kit's model gives 24.5 fF at 1.2 V, and 5.3 fF for a tub
+where it gives 20.2 fF at 0.9 V (ac analysis of the models at typical, scratch deck). signoff's own
 match counts the models as devices and refuses the layout, which is listed in signoff/pending.
 layout/extract.tcl therefore matches the layout against the schematic without the four models
 (``signoff extract`` on layout/lvs.toml), puts them back into the extracted netlist at their

@@ -28,9 +28,9 @@ xshb_dummy s_n sh_b s_n s_n sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02
 xsha_tub vss s_p sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27 $ the drawn deep n-well
 xshb_tub vss s_n sky130_fd_pr__model__parasitic__diode_ps2dn area=43.8 perim=27
 
-* pmos n-wells to the substrate, four drawn wells on each source
-xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=92.3 perim=82.8
-xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=92.3 perim=82.8
+* pmos n-wells to the substrate, two drawn wells on each source
+xwpp vss spp sky130_fd_pr__model__parasitic__diode_pd2nw area=68.5 perim=47.7
+xwpn vss spn sky130_fd_pr__model__parasitic__diode_pd2nw area=68.5 perim=47.7
 
 * input pairs
 xmnp dnp gnp snp vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.6 ps=42.6 $ current for an optimum time on the code-16 window
