@@ -849,19 +849,19 @@ corner with 1.7 V, so the core's drain wiring is the first thing to win back.
      - 2.809 to 3.083
      - seed 14 (2.871 at 25 C, 2.809 at 85 C, code 31)
    * - extracted, retuned
-     - 10 to 24
-     - 2.901 to 3.044
+     - 11 to 25
+     - 2.889 to 3.068
      - 2.976 to 3.018
-     - 2.881 to 3.202
-     - seeds 5, 12 and 15 (3.139, 3.131 and 3.202 at 85 C)
+     - 2.904 to 3.193
+     - seeds 3, 5, 12 and 15 (3.128, 3.126, 3.121 and 3.193 at 85 C)
 
-With the retuned core of the note on the reach of the trim bank, the codes are 10 to 24 (sigma
-3.5 codes) and no seed reaches either end of the range (21 runs in 29 minutes on four cores beside
-other simulations). Seventeen seeds stay inside the row. Seeds 5, 12 and 15 leave it at 85 C, with
-spreads of 6.1%, 6.3% and 10.1%, and the widest spread grew from 4.9% to 10.1%, because at the
-core's optimum time the gain follows a window error about twice as steeply as before. Seed 15 reads
-2.901 at -20 C and 3.202 at 85 C. The production trim of the ``trim`` bench ends on codes 20, 16
-and 18 for seeds 1 to 3, where this gain search picks 20, 17 and 19.
+With the retuned core of the note on the reach of the trim bank (commit 77a7c85), the codes are
+11 to 25 and no seed reaches either end of the range (21 runs on four cores beside other
+simulations). Sixteen seeds stay inside the row. Seeds 3, 5, 12 and 15 leave it at 85 C, with
+spreads of 4.6% to 10.1%, and the widest spread grew from 4.9% to 10.1%, because at the core's
+optimum time the gain follows a window error about twice as steeply as before. Seed 15 reads
+2.889 at -20 C and 3.193 at 85 C. The production trim of the ``trim`` bench ends on codes 20, 16
+and 18 for seeds 1 to 3, where this gain search picks 20, 17 and 20.
 
 Reach of the trim bank
 ----------------------
@@ -914,8 +914,8 @@ with the devices' sizes edited, which gave the following spans at code 31.
      - +21.4%
      - +16.0%
 
-With the layout redrawn and extracted, the ``span`` bench gives the figures below (signoff run of
-the changed tree, extracted core, v2t schematic with its estimated wire loads).
+With the layout redrawn and extracted, the ``span`` bench gives the figures below (``.ci/run`` on
+a clean clone of commit CICOMMIT, extracted core, v2t schematic with its estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -926,49 +926,62 @@ the changed tree, extracted core, v2t schematic with its estimated wire loads).
      - Code 31 against 16
      - Windows (ns)
    * - typical
-     - 2.256, 3.018, 3.566
+     - 2.248, 3.008, 3.556
      - -25.3%
      - +18.2%
-     - 3.88, 6.29, 8.68
+     - 3.88, 6.29, 8.69
    * - slow
-     - 2.019, 2.912, 3.544
-     - -30.7%
-     - +21.7%
-     - 3.59, 6.06, 8.55
+     - 2.029, 2.902, 3.530
+     - -30.1%
+     - +21.6%
+     - 3.63, 6.06, 8.55
    * - fast
-     - 2.322, 3.007, 3.497
+     - 2.313, 2.996, 3.486
      - -22.8%
      - +16.3%
-     - 4.34, 6.83, 9.35
+     - 4.35, 6.82, 9.35
 
 Each corner's gain search at 1.8 V and 25 C now ends on code 16, and at typical the search read
-2.976, 3.018 and 3.058 at codes 15, 16 and 17, about 1.4% of gain a code (``gain`` bench in the
-same run). In that run linearity is met at both supply ends of slow and fast (-0.08% to +0.05%),
-the latest stop is 43.02 ns (fast, 1.7 V), THD is -70.6 dBc at typical and -71.6 dBc at fast,
-gain_trimmed spans 2.920 to 3.071 over its 27 points, cdl_core_gain is 3.31 to 3.35, the supply
-current 103.4 uA and the offset sigma 2.00 mV, up from 1.69 mV with the narrower pairs.
+2.966, 3.008 and 3.047 at codes 15, 16 and 17, about 1.4% of gain a code (``gain`` bench in the
+same run). In that run the latest stop is 43.01 ns (fast, 1.7 V), THD is -68.2 dBc at typical and
+-72.7 dBc at fast, gain_trimmed spans 2.920 to 3.063 over its 27 points, cdl_core_gain is 3.31 to
+3.35, the supply current 103.3 uA and the offset sigma 2.00 mV, up from 1.69 mV with the narrower
+pairs. Linearity is met at fast and at slow with 1.9 V (-0.10% to -0.06%) and missed at slow with
+1.7 V (-0.46%), where it was +0.11% before and 1.9 V missed instead (-0.58%).
 
 Three rows that were already missed came out worse. At the optimum the gain follows the window
 with a logarithmic slope of about 0.5 instead of 0.33, on a window 20% shorter, so each
 picosecond of stop shift costs about twice the gain error it did, while the stop shift for a
-50 mV supply step hardly changed (125 to 197 ps against 128 to 213 ps). The supply-step error is
-1.35 to 2.06 mV (0.70 to 1.01 mV before), the ripple error 1.91 to 3.22 mV (1.28 to 2.55 mV) and
-the noise estimate 254 to 402 uV (198 to 305 uV), whose V2T term grows the same way.
+50 mV supply step hardly changed (127 to 196 ps against 128 to 213 ps). The supply-step error is
+1.38 to 2.05 mV (0.70 to 1.01 mV before), the ripple error 1.84 to 3.14 mV (1.28 to 2.55 mV) and
+the noise estimate 258 to 402 uV (198 to 305 uV), whose V2T term grows the same way.
 
 THD at slow fell from -53.83 dBc to -49.98 dBc, with the second and fifth harmonics at -53.6 and
--53.1 dBc (that run's deck repeated in a scratch folder with its waveforms kept, code 16). With
-the window forced (scratch copy, code 16) and 100 ohm in place of the next stage's switch, the
-held-gain linearity (70 mV against 35 mV) crosses zero near 9 ns at typical, 8.7 ns at slow and
-6.5 ns at fast. Typical stays within 0.2% from 4 ns to 8 ns, but slow is +0.62% at 6 ns, because
-the CDL law bends more as the thermal voltage falls. With the real switch the linearity at slow
-is -0.80% at 4 ns, -0.19% at 6 ns, +0.97% at 8 ns and +1.67% at 10 ns, so the switch compresses
-at short windows and expands at long ones, where it leaves the output ahead of its capacitor (a
-regular pfet nearly off near 1 V, an lvt nfet with 0.7 V of gate drive). With ideal amplify
-switches the slow figures are +1.8% to +2.1%, so the amplify switches are not the cause. A
-held-output sweep at slow over 11 levels up to 87.5 mV gives about -50 dBc as a THD estimate with
-either load. The slow miss is therefore the core's expansion with the code-16 window of 6.07 ns at
-about 0.7 of its optimum time at that corner, and it waits on a window that sits nearer the
-core's optimum in the cold corner.
+-53.1 dBc (the deck of an earlier run of the same circuit repeated in a scratch folder with its
+waveforms kept, code 16). With the window forced (scratch copy, code 16) and 100 ohm in place of
+the next stage's switch, the held-gain linearity (70 mV against 35 mV) crosses zero near 9 ns at
+typical, 8.7 ns at slow and 6.5 ns at fast. Typical stays within 0.2% from 4 ns to 8 ns, but slow
+is +0.62% at 6 ns, because the CDL law bends more as the thermal voltage falls. With the real
+switch the linearity at slow is -0.80% at 4 ns, -0.19% at 6 ns, +0.97% at 8 ns and +1.67% at
+10 ns, so the switch compresses at short windows and expands at long ones, where it leaves the
+output ahead of its capacitor (a regular pfet nearly off near 1 V, an lvt nfet with 0.7 V of gate
+drive). With ideal amplify switches the slow figures are +1.8% to +2.1%, so the amplify switches
+are not the cause.
+
+Held-output sweeps at slow over nine levels up to 70 mV (scratch copies, code 16) separate the
+terms. The even part of the output at 70 mV is 0.85 mV with the real switch and 0.23 mV with
+100 ohm in its place, and on the schematic core, whose halves are identical, it is -0.34 mV with
+the real switch and 0.00 mV without it, so the second harmonic comes from the next stage's switch
+acting on the two outputs. A THD estimate from a fifth-order fit of the sweep gives -49.6 dBc
+against the -49.98 dBc of the ``thd`` bench, and -67.7 dBc at typical against -68.2 dBc. The odd
+part is a balance: the held-gain linearity at slow with 1.7 V is -0.02% with a 92.3 um2 well on
+each pmos source, -0.46% with the drawn 68.5 um2 and -0.99% with none, and in the sweep half or
+one and a half times the area of the common-mode compensation capacitors gives -1.4% or +1.7%
+with THD estimates of -45 dBc. A trial with 0.88 times this degeneration, 1.11 times these pairs
+and 5 um fixed ramp capacitors put the window at slow at 5.65 ns and gave -0.80% and -48.1 dBc.
+None of these reaches the -55 dBc of the row, so the slow THD waits on the next stage's switch at
+the held common mode, which sits above vcm on the drawn core, and on a window that sits nearer the
+core's optimum at the cold corner.
 
 Crossings of the ranges
 -----------------------
@@ -1038,7 +1051,7 @@ the values of the corners. The supply current reaches 126.1 uA at the fast corne
 separate ``power`` run) and 127.5 uA with high passives, over the 120 uA that the specification
 sets at typical only.
 
-With the retuned core and the 6 um fixed ramp capacitors (``make crossings`` on the changed tree,
+With the retuned core and the 6 um fixed ramp capacitors (``make crossings`` on commit 77a7c85,
 extracted core, other blocks schematic), the figures are the following. Linearity and the latest
 stop are given at 1.7 V and 1.9 V.
 
@@ -1051,19 +1064,19 @@ stop are given at 1.7 V and 1.9 V.
      - ss, 1.7 V, -20 C, low
      - ff, 1.9 V, 85 C, high
    * - linearity (%)
-     - -0.08, +0.05
-     - -0.04, -0.08
-     - -0.77, -0.20
-     - +0.04, -0.07
+     - -0.46, -0.06
+     - -0.07, -0.10
+     - -0.80, -0.12
+     - +0.00, -0.08
    * - memory (uV)
+     - 13.6
+     - 14.1
+     - 5.0
      - 15.5
-     - 13.1
-     - 2.5
-     - 12.3
    * - stop at code 31 (ns)
      - 42.66, 40.69
-     - 43.02, 41.26
-     - 41.31, 39.54
+     - 43.01, 41.26
+     - 41.33, 39.52
      - 44.87, 43.11
    * - V2T delay, worst (ns)
      - 4.26
@@ -1092,9 +1105,10 @@ stop are given at 1.7 V and 1.9 V.
      - 126.7
 
 The latest stop now falls inside 45 ns at every crossing, with 0.13 ns to spare at ff, 1.7 V,
-85 C and high passives. Linearity misses at ss, 1.7 V, -20 C with low passives (-0.77%), the only
-case outside the row, whose cause has not been looked into yet. It is listed in signoff/pending.
-The comparator figures come from its bench with real drivers (see the comparator note).
+85 C and high passives. Linearity misses at 1.7 V with ss devices at -20 C, by -0.46% with high
+passives (the slow corner, see the note on the reach of the trim bank) and by -0.80% with low
+passives, which is listed in signoff/pending. The comparator figures come from its bench with
+real drivers (see the comparator note).
 
 Rows still missed
 -----------------
@@ -1171,11 +1185,11 @@ gain_trimmed. It also missed three rows that the schematic core met: trim_gain (
 see the trim note), and sampler_track_taus and sampler_settle at slow (see the sampler note).
 
 Attempt 4 is the retune of the core and the fixed ramp capacitors in the note on the reach of the
-trim bank, run whole by ``signoff run`` on the changed tree (extracted core, other blocks
-schematic). Linearity and the latest stop are met there, and THD is met at typical and fast. The
-rows still missed gave -49.98 dBc for THD at slow, 1.91 to 3.22 mV for the ripple, 1.35 to
-2.06 mV and 125 to 197 ps for the supply step, -18.6 to -20.8 mV of trip drift, detector delays of
-4.03 to 4.26 ns and a delay difference of 1.69 to 1.91 ns. With the core at its optimum time the
-gain follows the window about twice as steeply, so the ripple and supply-step errors now rest on
-the detector's stop shift, and THD at slow on how closely the window follows the core's optimum
-time at the cold corner.
+trim bank, run whole by ``.ci/run`` on a clean clone of commit CICOMMIT (extracted core, other
+blocks schematic). The latest stop is met there, and THD is met at typical and fast. The rows
+still missed gave -49.98 dBc for THD at slow, -0.46% of linearity at slow with 1.7 V, 1.84 to
+3.14 mV for the ripple, 1.38 to 2.05 mV and 127 to 196 ps for the supply step, -18.6 to -20.8 mV
+of trip drift, detector delays of 4.03 to 4.26 ns and a delay difference of 1.69 to 1.91 ns. With
+the core at its optimum time the gain follows the window about twice as steeply, so the ripple and
+supply-step errors now rest on the detector's stop shift, and THD and linearity at slow on the
+next stage's switch and on how closely the window follows the core's optimum at the cold corner.

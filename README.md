@@ -92,27 +92,27 @@ signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| function_typical | 2.76 to 3.24 | 3.017 at code 16 | tt | extracted core, `function` |
-| function_corners | 2.52 to 3.48 | 2.917 to 3.017 at code 16 | tt, slow, fast | extracted core, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.920 to 3.071, trimmed to code 16 at each corner | one trim a corner, 9 supply and temperature points | extracted core, `gain` |
-| thd | at most -55 dBc | -70.6 dBc at tt, -71.6 dBc at fast, -50.0 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
-| ripple_error | at most 1 mV | 1.91 to 3.22 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
+| function_typical | 2.76 to 3.24 | 3.006 at code 16 | tt | extracted core, `function` |
+| function_corners | 2.52 to 3.48 | 2.918 to 3.006 at code 16 | tt, slow, fast | extracted core, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.920 to 3.063, trimmed to code 16 at each corner | one trim a corner, 9 supply and temperature points | extracted core, `gain` |
+| thd | at most -55 dBc | -68.2 dBc at tt, -72.7 dBc at fast, -50.0 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
+| ripple_error | at most 1 mV | 1.84 to 3.14 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
 | offset_sigma | at most 6 mV | 2.00 mV | tt, 20 seeds | extracted core, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 2.945 to 3.002 (missed on one seed) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| supply_current | at most 120 uA | 103.4 uA | tt | extracted core, `power` |
-| trim_span_down | at most -16% | -22.8% to -30.7% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
-| trim_span_up | at least 15% | +16.3% to +21.7% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
-| noise (stretch) | at most 200 uV rms | 254 to 402 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
+| trim_gain | 2.955 to 3.045 | 2.934 to 2.992 (missed on two of three seeds) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 103.3 uA | tt | extracted core, `power` |
+| trim_span_down | at most -16% | -22.8% to -30.1% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
+| trim_span_up | at least 15% | +16.3% to +21.6% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
+| noise (stretch) | at most 200 uV rms | 258 to 402 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-The project's own rows are in signoff/nastrel.toml. Linearity (-0.08% to +0.05% at both supply
-ends), memory (16 uV at most), the latest stop (43.0 ns at most), the sampler's pedestal and gain
-rows and the comparator's idle current and input fraction are met. Missed are the supply step
-(1.35 to 2.06 mV and 125 to 197 ps), the V2T rows (delays of 4.0 to 4.3 ns, a stop-start
-difference of 1.7 to 1.9 ns, a trip drift of -18.6 to -20.8 mV), the sampler's tracking at slow
-with the drawn core as its load (11.5 time constants against 12), and the comparator's decisions
-with real drivers (1 to 6 wrong of 12).
+The project's own rows are in signoff/nastrel.toml. Memory (14 uV at most), the latest stop
+(43.0 ns at most), the sampler's pedestal and gain rows and the comparator's idle current and
+input fraction are met, and linearity is met at fast and at slow with 1.9 V. Missed are linearity
+at slow with 1.7 V (-0.46%), the supply step (1.38 to 2.05 mV and 127 to 196 ps), the V2T rows
+(delays of 4.0 to 4.3 ns, a stop-start difference of 1.7 to 1.9 ns, a trip drift of -18.6 to
+-20.8 mV), the sampler's tracking at slow with the drawn core as its load (11.5 time constants
+against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 12).
 
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
