@@ -625,6 +625,17 @@ and the same figures in every row, took 43.1 minutes and 265 CPU-minutes and end
 for all three configurations, with 134 tests passed and none failed. Its ripple runs took 14.7
 to 15.8 minutes, its THD runs 11.7 to 12.0 and its trim runs 8.2 to 8.4.
 
+``.ci/run`` on a clean clone of commit 9cc6321, with the retuned core, one ``gain`` run a corner
+that trims once and prints its nine points, and the ``span`` bench, took 29.5 minutes and 192
+CPU-minutes (user plus system time of all children, ``/usr/bin/time -v``) on 8 cores and ended
+SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t, with 148 tests passed and none
+failed. Read from the run folders, the benches of nastrel.toml took 186 minutes of simulation:
+ripple 54 (four runs of 12.7 to 15.5 minutes), THD 36 (11.8 to 12.2 each), trim 24 (7.6 to 8.0),
+gain 21 (6.4 to 7.5, against 70 of 167 minutes for the 27 runs of one search each in the review's
+record), offset 12, span 9, strongarm 7, held 7, supply_step 5, v2t 5 and the rest under 3 each.
+The trim runs took 10.7 to 11.4 s a cycle under that load. CI therefore stays over the 150
+CPU-minutes, and the ripple and THD runs over the 6 minutes a run, as listed in signoff/pending.
+
 Wiring capacitance of the first core layout
 -------------------------------------------
 
@@ -915,7 +926,7 @@ with the devices' sizes edited, which gave the following spans at code 31.
      - +16.0%
 
 With the layout redrawn and extracted, the ``span`` bench gives the figures below (``.ci/run`` on
-a clean clone of commit CICOMMIT, extracted core, v2t schematic with its estimated wire loads).
+a clean clone of commit 9cc6321, extracted core, v2t schematic with its estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -1185,7 +1196,7 @@ gain_trimmed. It also missed three rows that the schematic core met: trim_gain (
 see the trim note), and sampler_track_taus and sampler_settle at slow (see the sampler note).
 
 Attempt 4 is the retune of the core and the fixed ramp capacitors in the note on the reach of the
-trim bank, run whole by ``.ci/run`` on a clean clone of commit CICOMMIT (extracted core, other
+trim bank, run whole by ``.ci/run`` on a clean clone of commit 9cc6321 (extracted core, other
 blocks schematic). The latest stop is met there, and THD is met at typical and fast. The rows
 still missed gave -49.98 dBc for THD at slow, -0.46% of linearity at slow with 1.7 V, 1.84 to
 3.14 mV for the ripple, 1.38 to 2.05 mV and 127 to 196 ps for the supply step, -18.6 to -20.8 mV

@@ -82,8 +82,8 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit CICOMMIT
-on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in CIMINUTES
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 9cc6321
+on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in 29.5
 minutes. cdl_core is simulated from its drawn layout (Magic's extraction with the kit's junction
 models put back, layout/extract.tcl), every other block from its schematic. The drawn v2t passes
 DRC and LVS and its block row but is judged on its own in signoff/v2t.toml, because its
