@@ -769,20 +769,20 @@ Failures met while drawing it:
   schematic.
 
 The v2t_carry_step row was first unmet, because on the extracted layout the code-31 stop came
-50.40 ns (typical), 51.36 ns (slow) and 50.93 ns (fast) into its cycle, after the next clock
-edge, against 42.71, 43.28 and 42.79 ns on the schematic (``v2t_bank`` bench, signoff run and
-schematic runs, 8.8 um fixed ramp capacitors). With the 6 um fixed capacitors of the note on the
-reach of the trim bank the code-31 stop comes 47.72 ns (typical), 48.81 ns (slow) and 48.01 ns
-(fast) into its cycle and the carry step is 1.21, 1.05 and 1.30 mean code steps (``signoff run
-signoff/v2t.toml``, extracted v2t), so the row is met, while the stop still comes later than
-the 45 ns that the whole circuit allows. In scratch copies of the typical run with groups of wiring capacitance removed,
-the code-31 stop came at 42.72 ns with no wiring, 45.91 ns without the detectors' inner-node
-wiring, 48.55 ns without the ramp wiring, 49.17 ns without the detector-input wiring and 49.60 ns
-without the bottom-plate wiring. The detector's first stage and comparator run at about 1 uA a
-branch, so 8 to 11 fF on yp, yn, za and z delays both pairs by several nanoseconds, and the stop
-pair more, on the flatter ramp at V2. The detector inputs also carry the bottom plates of the
-7.6 um input capacitors, about 6 fF each, and the ramps 80 fF of wiring against the 10 fF
-estimate of the top netlist.
+50.40 ns (typical), 51.36 ns (slow) and 50.93 ns (fast) into its cycle, after the next clock edge,
+against 42.71, 43.28 and 42.79 ns on the schematic (``v2t_bank`` bench, signoff run and schematic
+runs, 8.8 um fixed ramp capacitors). In scratch copies of that typical run with groups of wiring
+capacitance removed, the code-31 stop came at 42.72 ns with no wiring, 45.91 ns without the
+detectors' inner-node wiring, 48.55 ns without the ramp wiring, 49.17 ns without the detector-input
+wiring and 49.60 ns without the bottom-plate wiring. The detector's first stage and comparator run
+at about 1 uA a branch, so 8 to 11 fF on yp, yn, za and z delays both pairs by several nanoseconds,
+and the stop pair more, on the flatter ramp at V2. The detector inputs also carry the bottom plates
+of the 7.6 um input capacitors, about 6 fF each, and the ramps 80 fF of wiring against the 10 fF
+estimate of the top netlist. With the 6 um fixed capacitors of the note on the reach of the trim
+bank the code-31 stop comes 47.72 ns (typical), 48.81 ns (slow) and 48.01 ns (fast) into its cycle
+and the carry step is 1.21, 1.05 and 1.30 mean code steps (signoff/v2t.toml in ``.ci/run`` on a
+clean clone of commit 9cc6321, extracted v2t), so the row is met, while the stop still comes later
+than the 45 ns that the whole circuit allows.
 
 With both blocks drawn in the whole circuit (scratch change of nastrel.toml, v2t wire loads
 taken out), the ``function`` bench gave 3.079 at typical, 3.226 at slow and 2.974 at fast at
@@ -866,26 +866,27 @@ corner with 1.7 V, so the core's drain wiring is the first thing to win back.
      - 2.904 to 3.193
      - seeds 3, 5, 12 and 15 (3.128, 3.126, 3.121 and 3.193 at 85 C)
 
-With the retuned core of the note on the reach of the trim bank (commit 77a7c85), the codes are
-11 to 25 and no seed reaches either end of the range (21 runs on four cores beside other
-simulations). Sixteen seeds stay inside the row. Seeds 3, 5, 12 and 15 leave it at 85 C, with
+With the retuned core of the note on the reach of the trim bank (commit 77a7c85, extracted core),
+the codes are 11 to 25 and no seed reaches either end of the range (21 runs on four cores beside
+other simulations). Sixteen seeds stay inside the row. Seeds 3, 5, 12 and 15 leave it at 85 C, with
 spreads of 4.6% to 10.1%, and the widest spread grew from 4.9% to 10.1%, because at the core's
-optimum time the gain follows a window error about twice as steeply as before. Seed 15 reads
-2.889 at -20 C and 3.193 at 85 C. The production trim of the ``trim`` bench ends on codes 20, 16
-and 18 for seeds 1 to 3, where this gain search picks 20, 17 and 20.
+optimum time the gain follows a window error about twice as steeply as before. Seed 15 reads 2.889
+at -20 C and 3.193 at 85 C. The production trim of the ``trim`` bench ends on codes 20, 16 and 18
+for seeds 1 to 3, where this gain search picks 20, 17 and 20.
 
 Reach of the trim bank
 ----------------------
 
 The ``span`` bench runs the whole circuit at codes 0, 16 and 31 with the code pins static, two
 settling cycles at zero and one held sample each at 0, +35, -35, +70 and -70 mV, and takes the
-least-squares slope as the gain. On the circuit of the CI run of commit 90e4abf it gave 2.436,
-2.818 and 3.066 at typical, so code 0 reached -13.6% and code 31 +8.8% of the code-16 gain, where
-the bank must span 16% either way (``span`` bench, typical, extracted core, v2t schematic). The
+least-squares slope as the gain. On the circuit of commit 90e4abf it gave 2.436, 2.818 and 3.066
+at typical, so code 0 reached -13.6% and code 31 +8.8% of the code-16 gain, where the bank must
+span 16% either way (``signoff sim`` of the ``span`` bench at typical on commit c0e1812, whose
+circuit is that of 90e4abf, extracted core, v2t schematic). The
 windows were 5.41, 7.92 and 10.46 ns.
 
 With the core's window forced from a bench source through kit inverters (scratch copy of the
-whole circuit, typical, code 16), the held gain was 1.84 at 3 ns, 2.36 at 5 ns, 2.70 at 7 ns,
+whole circuit on 90e4abf, extracted core, typical, code 16), the held gain was 1.84 at 3 ns, 2.36 at 5 ns, 2.70 at 7 ns,
 2.94 at 9 ns, 3.11 at 11 ns and 3.23 at 13 ns. These follow the CDL law A = 2 A_opt W / (t + W)
 within 0.5%, with A_opt = 2.09 and t = 3.8 ns (2.32 and 4.9 ns at slow, 1.98 and 3.9 ns at
 fast). With the loads of the drawn outputs the core's optimum gain was therefore 2.1, and the
@@ -969,7 +970,7 @@ the noise estimate 258 to 402 uV (198 to 305 uV), whose V2T term grows the same 
 
 THD at slow fell from -53.83 dBc to -49.98 dBc, with the second and fifth harmonics at -53.6 and
 -53.1 dBc (the deck of an earlier run of the same circuit repeated in a scratch folder with its
-waveforms kept, code 16). With the window forced (scratch copy, code 16) and 100 ohm in place of
+waveforms kept, code 16). With the window forced (scratch copy, extracted core, code 16) and 100 ohm in place of
 the next stage's switch, the held-gain linearity (70 mV against 35 mV) crosses zero near 9 ns at
 typical, 8.7 ns at slow and 6.5 ns at fast. Typical stays within 0.2% from 4 ns to 8 ns, but slow
 is +0.62% at 6 ns, because the CDL law bends more as the thermal voltage falls. With the real
@@ -979,8 +980,8 @@ output ahead of its capacitor (a regular pfet nearly off near 1 V, an lvt nfet w
 drive). With ideal amplify switches the slow figures are +1.8% to +2.1%, so the amplify switches
 are not the cause.
 
-Held-output sweeps at slow over nine levels up to 70 mV (scratch copies, code 16) separate the
-terms. The even part of the output at 70 mV is 0.85 mV with the real switch and 0.23 mV with
+Held-output sweeps at slow over nine levels up to 70 mV (scratch copies, extracted core unless named, code 16)
+separate the terms. The even part of the output at 70 mV is 0.85 mV with the real switch and 0.23 mV with
 100 ohm in its place, and on the schematic core, whose halves are identical, it is -0.34 mV with
 the real switch and 0.00 mV without it, so the second harmonic comes from the next stage's switch
 acting on the two outputs. A THD estimate from a fifth-order fit of the sweep gives -49.6 dBc

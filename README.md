@@ -42,7 +42,7 @@ is synthesised logic beside it and drives the code and calibration pins.
 | tgt_p, tgt_n | in | target 3 Vcal, subtracted in the comparator |
 | out_p, out_n | out | held residue times 3.0; the next stage must open its sampling switch within 1 ns of the rising clock edge, and the output reset starts 2 ns after it |
 | pd | in | power-down, holds the reset state with the bias off |
-| c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical) and the half-code capacitor used by the searches |
+| c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical, `span` and `gain` benches in the CI run below, extracted core) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
 | cmp | out | comparator decision, valid before the next rising clock edge |
 
