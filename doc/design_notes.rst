@@ -634,7 +634,9 @@ ripple 54 (four runs of 12.7 to 15.5 minutes), THD 36 (11.8 to 12.2 each), trim 
 gain 21 (6.4 to 7.5, against 70 of 167 minutes for the 27 runs of one search each in the review's
 record), offset 12, span 9, strongarm 7, held 7, supply_step 5, v2t 5 and the rest under 3 each.
 The trim runs took 10.7 to 11.4 s a cycle under that load. CI therefore stays over the 150
-CPU-minutes, and the ripple and THD runs over the 6 minutes a run, as listed in signoff/pending.
+CPU-minutes, and the ripple and THD runs over the 6 minutes a run, as listed in signoff/pending. ``.ci/run`` on
+a clean clone of commit 6622b2d, which changed only documents, gave the same figures in every row
+in 30.1 minutes and 197 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
