@@ -786,15 +786,19 @@ and the carry step is 1.21, 1.05 and 1.30 mean code steps (signoff/v2t.toml in `
 clean clone of commit 9cc6321, extracted v2t), so the row is met, while the stop still comes later
 than the 45 ns that the whole circuit allows.
 
-With both blocks drawn in the whole circuit (scratch change of nastrel.toml, v2t wire loads
-taken out), the ``function`` bench gave 3.079 at typical, 3.226 at slow and 2.974 at fast at
-code 16 (extracted core and v2t), but the ``stop_time`` bench at fast found the code-31 stop
-after the end of its cycle, and the ``v2t`` bench at typical found no stop edge at 1.7 V and
-85 C within its cycle, with the nets of the flat extraction. Even a layout with no wiring on the
-detectors' inner nodes leaves the code-31 stop past 45 ns, so the cause is the detector, whose
-speed already misses the v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its
-estimated wire loads until the detector is redesigned, and the drawn v2t is judged by its own
-configuration.
+With both blocks drawn in the whole circuit, as the top netlist instantiates them (code pins
+static, each output through the next stage's switch to 200 fF), more than the code-31 stop
+fails. At code 16 the amplify window ends after the next rising clock edge at fast with 1.7 V and
+85 C and at typical with 1.9 V and 85 C, so the held output still moves while the next stage
+samples and gain_trimmed fails at those points. At slow the window ends just before the edge and
+comes later every cycle until it passes it, so the slow corner does not settle after power-up.
+At typical the gain stops rising above about code 16, which misleads the trim's binary search.
+In trim mode the comparator strobes after the rising edge at which the FSM reads cmp, or not at
+all (typical with code 31, slow with code 16), so the production trim stores wrong codes at
+typical, slow and fast. The stop comes late because the detector, at about 1 uA a branch, cannot
+carry its wiring (the runs with groups of wiring removed above), and its speed already misses the
+v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its estimated wire loads until
+the detector is redesigned, and the drawn v2t is judged by its own configuration.
 
 Trimmed gain over mismatch
 --------------------------

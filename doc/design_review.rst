@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
 requirements and the plan, and ran nothing. A second review of the plan added cases 12 to 14. The
 first whole circuit was reviewed from its netlists, benches and waveforms and by diagnostic runs in
 scratch copies, and its findings are cases 15 to 28. The review of the drawn core numbered its
-cases 29 to 40, which enter this table as their fixes land, and case 41 came from the whole-circuit
-gain at the ends of the trim range. Each row gives the failing case, its severity, the fix taken
+cases 29 to 40, which enter this table as their fixes land, case 41 came from the whole-circuit
+gain at the ends of the trim range, and case 42 from the documents' account of the drawn v2t, the
+output load and power-down. Each row gives the failing case, its severity, the fix taken
 into the design and the test or run that covers it in this project.
 
 .. list-table::
@@ -214,3 +215,9 @@ into the design and the test or run that covers it in this project.
      - high
      - Degeneration 1.65 times, pairs 0.7 times, 6 um fixed ramp capacitors.
      - trim_span_down, trim_span_up
+   * - 42
+     - Documents gave only the drawn v2t's late code-31 stop, not its whole-circuit failures, the
+       gains' output load, or the recovery after pd.
+     - medium
+     - Pin table, layout_v2t and design notes state them.
+     - README, signoff/pending

@@ -3,12 +3,13 @@
 nastrel is a hard macro for the pipelined-SAR ADC of a column-parallel image sensor on SKY130
 (sky130A). It is a PVT-stabilized open-loop dynamic residue amplifier with a gain of 3.0, placed
 between two SAR stages in every column. The residue is sampled on capacitors, amplified by a
-capacitively degenerated (CDL) core and held on the next stage's 200 fF capacitor DAC. A replica
-of the core amplifies a small step taken from the sampled supply into two ramps, and a
-voltage-to-time converter (V2T) with two identical detector pairs starts the core when the ramp
-difference crosses one threshold and stops it at a second one. Step and thresholds are fractions
-of the sampled supply and replica and core follow the same CDL law, so the window tracks the
-core's optimum time, and one production trim of the replica's load sets the gain to 3.0.
+capacitively degenerated (CDL) core and held through the next stage's sampling switch on its
+200 fF capacitor DAC. A replica of the core amplifies a small step taken from the sampled supply
+into two ramps, and a voltage-to-time converter (V2T) with two identical detector pairs starts
+the core when the ramp difference crosses one threshold and stops it at a second one. Step and
+thresholds are fractions of the sampled supply and replica and core follow the same CDL law, so
+the window tracks the core's optimum time, and one production trim of the replica's load sets
+the gain to 3.0.
 
 ```
             clk   pd                 trim_start trim_ovr trim_in[4:0]
@@ -40,11 +41,11 @@ is synthesised logic beside it and drives the code and calibration pins.
 | in_p, in_n | in | residue, about 0.9 V common mode, up to 140 mVpp differential |
 | cal_p, cal_n | in | calibration step Vcal (60 mV differential), sampled in the trim |
 | tgt_p, tgt_n | in | target 3 Vcal, subtracted in the comparator |
-| out_p, out_n | out | held residue times 3.0; the next stage must open its sampling switch within 1 ns of the rising clock edge, and the output reset starts 2 ns after it |
-| pd | in | power-down, holds the reset state with the bias off |
+| out_p, out_n | out | held residue times 3.0 into the next stage's sampling switch (a transmission gate of nfet_01v8_lvt 4/0.15 and pfet_01v8 8/0.15, closed from 10 ns after the rising clock edge until 1 ns after the next one) and its 200 fF capacitor DAC per side; every whole-circuit gain figure and the trim range below are taken with this load, and the gain at a given code depends on it (a bare 200 fF raises it, a larger switch lowers it); the next stage must open its sampling switch within 1 ns of the rising clock edge, and the output reset starts 2 ns after it |
+| pd | in | power-down, holds the reset state with the bias off; after pd falls the held output is not valid for many clock cycles, while vbn recharges from iref and then vbp comes down |
 | c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical, `span` and `gain` benches in the CI run below, extracted core) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
-| cmp | out | comparator decision, valid before the next rising clock edge |
+| cmp | out | comparator decision, valid before the next rising clock edge with the v2t schematic (with the drawn v2t it strobes after that edge in the trim, see the drawn blocks below) |
 
 The FSM's own pins are clk, rst_n, pd, trim_start, trim_ovr, trim_in[4:0], cmp, trim_code[4:0] and
 trim_done. `make trim` runs the production trim, which takes 37 clocks.
@@ -87,7 +88,7 @@ on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS f
 minutes. cdl_core is simulated from its drawn layout (Magic's extraction with the kit's junction
 models put back, layout/extract.tcl), every other block from its schematic. The drawn v2t passes
 DRC and LVS and its block row but is judged on its own in signoff/v2t.toml, because its
-extraction stops too late for the whole circuit (see below). The specification's limits are in
+extraction fails in the whole circuit (see below). The specification's limits are in
 signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
@@ -117,7 +118,7 @@ against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 1
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
 | cdl_core | 198.4 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.31 to 3.35 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
-| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle | signoff/v2t.toml, SIGNOFF PASS |
+| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window also ends after the clock edge at fast with 1.7 V and 85 C and at typical with 1.9 V and 85 C, the gain falls above code 16 at typical and the comparator strobes after the edge in the trim, so gain_trimmed and the trim fail with it | signoff/v2t.toml, SIGNOFF PASS |
 
 Rows not met and parts not built are listed with their reasons in signoff/pending, and
 doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
