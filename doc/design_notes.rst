@@ -636,7 +636,8 @@ record), offset 12, span 9, strongarm 7, held 7, supply_step 5, v2t 5 and the re
 The trim runs took 10.7 to 11.4 s a cycle under that load. CI therefore stays over the 150
 CPU-minutes, and the ripple and THD runs over the 6 minutes a run, as listed in signoff/pending. ``.ci/run`` on
 a clean clone of commit 6622b2d, which changed only documents, gave the same figures in every row
-in 30.1 minutes and 197 CPU-minutes.
+in 30.1 minutes and 197 CPU-minutes, and on commit d9f7041, again only documents, in 32.7 minutes
+and 211 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
