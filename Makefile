@@ -17,7 +17,7 @@ test: cosim
 trim: cosim
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
-# trimmed gain at -20, 25 and 85 C on 20 mismatch seeds at typical, one search a seed
+# trimmed gain at -20, 25 and 85 C on 20 mismatch seeds at typical, one production trim a seed
 mismatch:
 	rm -rf build/signoff/nastrel.sim.gain
 	GAIN_TEMPERATURES="-20 25 85" $(SIGNOFF) sim $(CONFIG) gain --corner tt \

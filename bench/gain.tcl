@@ -2,8 +2,14 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root bench wholecircuit.tcl]
 
-# one trim at 1.8 V and 25 C, then the gain at every supply and temperature point
-set code [wholecircuit::trimmed_code]
+# the production trim once at 1.8 V and 25 C, then the gain with the code it
+# stored at every supply and temperature point
+if {[catch {wholecircuit::production_trim 1.8 25} result]} {
+    puts stderr "gain: $result"
+    exit 1
+}
+lassign $result clocks code
+puts "clocks = $clocks"
 puts "code = $code"
 
 # make mismatch asks for 1.8 V at its own temperatures

@@ -11,57 +11,50 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends inverter
 
-* Phases in each 50 ns period as the phase generator makes them with stop at 36 ns: reset to 25.3 ns,
-* output reset from 2 ns, plate short from 25.9 ns, amplify from 28.8 ns to stop, and in the trim
-* hold from stop. Final drivers are sized as the phase generator's. hld_in stands for the stop
-* latch's qtb, and the strobe comes from hld through a copy of the phase generator's nine delay
-* stages, NOR3 and two inverters, so its delay follows the corner (1.4 to 1.9 ns at 1.8 V).
-* Hold and strobe stop after 16 periods, when cal_en falls for two idle periods, and they stay low
-* in the calibration run.
+* Phases in each 50 ns period as the phase generator makes them with stop at 36 ns: clock high
+* to 25 ns, reset from 0.3 ns to 25.3 ns, output reset from 2 ns, comparator plate reset from 2.2 ns
+* to 25.2 ns, plate short from 25.9 ns, amplify from 28.8 ns to stop, and in the trim hold from
+* stop until 1.2 ns into the next period. Final drivers are sized as the phase generator's. The
+* strobe comes from the clock through the phase generator's NAND2 and inverter, gated by arm,
+* which stands for its arm latch (high from stop until the next period's clock falls), so the
+* comparator judges each period's held level at the next rising clock and its delay follows the
+* corner. Hold, arm and the plate reset stop after 16 periods, when cal_en falls for two idle
+* periods, and hold and arm stay low in the calibration run.
 .param calibration=0
 .param strobes=16
+vclk_in clk_in 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
 vrst_in rst_in 0 pulse({vdd} 0 0.3n 100p 100p 24.9n 50n)
 vorst_in orst_in 0 pulse({vdd} 0 2n 100p 100p 23.2n 50n)
+vcrst_in crst_in 0 pulse({vdd} 0 2.2n 100p 100p 22.9n 50n {strobes})
 vshc_in shc_in 0 pulse({vdd} 0 25.9n 100p 100p 24.3n 50n)
 vamp_in amp_in 0 pulse({vdd} 0 28.8n 100p 100p 7.4n 50n)
-vhld_in hld_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 14n 50n {strobes})
+vhld_in hld_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 15n 50n {strobes})
+varm_in arm_in 0 pulse({vdd} {vdd*calibration} 36.2n 100p 100p 38.8n 50n {strobes})
+xclk clk_in clk_b vdd 0 inverter
+xclk_pin clk_b clk vdd 0 inverter wn=2 wp=4
 xrst rst_in rst vdd 0 inverter wn=2 wp=4
 xrst_b rst rst_b vdd 0 inverter wn=2 wp=4
 xorst orst_in orst vdd 0 inverter wn=0.84 wp=3.36
 xorst_b orst orst_b vdd 0 inverter wn=0.84 wp=1.68
+xcrst crst_in crst vdd 0 inverter wn=0.42 wp=2.52
+xcrst_b crst crst_b vdd 0 inverter wn=2 wp=4
 xshc shc_in shc vdd 0 inverter wn=2 wp=4
 xshc_b shc shc_b vdd 0 inverter wn=2 wp=4
 xamp amp_in amp vdd 0 inverter wn=2 wp=4
 xamp_b amp amp_b vdd 0 inverter wn=2 wp=4
 xhld hld_in hld vdd 0 inverter
 xhld_b hld hld_b vdd 0 inverter
+xarm arm_in arm vdd 0 inverter
 
-.subckt stage a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends stage
+.subckt nand2 a b y vdd vss
+xna y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends nand2
 
-.subckt nor3 a b c y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-.ends nor3
-
-xstrobe1 hld strobe1 vdd 0 stage
-xstrobe2 strobe1 strobe2 vdd 0 stage
-xstrobe3 strobe2 strobe3 vdd 0 stage
-xstrobe4 strobe3 strobe4 vdd 0 stage
-xstrobe5 strobe4 strobe5 vdd 0 stage
-xstrobe6 strobe5 strobe6 vdd 0 stage
-xstrobe7 strobe6 strobe7 vdd 0 stage
-xstrobe8 strobe7 strobe8 vdd 0 stage
-xstrobe9 strobe8 strobe9 vdd 0 stage
-xstrobe_nor hld_in strobe9 0 clock_first vdd 0 nor3
-xclock_mid clock_first clock_mid vdd 0 inverter
-xclock clock_mid cmp_clk vdd 0 inverter
+xstrobe clk arm strobe_b vdd 0 nand2
+xclock strobe_b cmp_clk vdd 0 inverter
 
 * trim FSM output cal_neg from 400 ns to 800 ns, and its inverse from the phase generator
 vcal_neg_in cal_neg_in 0 pwl(0 {vdd} 400.3n {vdd} 400.4n 0 800.3n 0 800.4n {vdd})
@@ -126,7 +119,7 @@ vtgt_n tgt_src_n 0 0.81
 rtgt_p tgt_src_p tgt_p 1k
 rtgt_n tgt_src_n tgt_n 1k
 
-xdut out_p out_n tgt_p tgt_n cal_neg cal_neg_b rst rst_b hld hld_b cmp_clk vcm cmp vdd_comparator 0 strongarm
+xdut out_p out_n tgt_p tgt_n cal_neg cal_neg_b crst crst_b hld hld_b cmp_clk vcm cmp vdd_comparator 0 strongarm
 
 * cmp drives a D input of the trim FSM, the input inverter of sky130_fd_sc_hd__dfxtp_1, and its wire
 xflop_n flop cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -163,8 +156,8 @@ let const.idle_ua = -1e6*idle
 * calibration and decisions at the run's own supply and temperature
 alterparam strobes=16
 
-* Held error at d = 0 in the second period and the held step to -20 mV in the third, comparator
-* never connected. A second run with the correction in place takes out what the shifted levels
+* Held error at d = 0 at the end of the second period and the held step to -20 mV at the end of
+* the third, where the comparator judges them, comparator never connected. A second run with the correction in place takes out what the shifted levels
 * change in the pedestal, and gives the step that the input fraction is taken against.
 foreach pass 1 2
   alterparam calibration=1
@@ -174,8 +167,8 @@ foreach pass 1 2
   let held_error = v(out_p) - v(out_n) - v(tgt_p) + v(tgt_n)
   let residual = missing
   let stepped = missing
-  meas tran residual find held_error at=99.5n
-  meas tran stepped find held_error at=149.5n
+  meas tran residual find held_error at=99.9n
+  meas tran stepped find held_error at=149.9n
   if residual > 1e98 | stepped > 1e98
     echo "error: no held output in calibration run $pass"
     quit 1
@@ -205,15 +198,16 @@ let low = 0.1*supply
 compose expect values 2 2 0 1 0 1 0 1 2 2 0 1 0 1 0 1
 compose smallest values 0 0 0 1 1 0 0 0 0 0 0 1 1 0 0 0
 
-* Decisions 5 ns after the strobe, resolution at the smallest d. The settling is timed only for a
-* right decision that moves cmp, so that a wrong one counts as wrong and leaves no failed measure.
+* Decisions 5 ns after the strobe at the next rising clock, resolution at the smallest d. The
+* settling is timed only for a right decision that moves cmp, so that a wrong one counts as wrong
+* and leaves no failed measure.
 let failed = 0
 let wrong = 0
 let resolve_ns = 0
 let resolved = 0
 let k = 0
 while k < periods
-  let start = k*period
+  let start = k*period + 40n
   let t_end = start + period
   let t_clock = missing
   meas tran t_clock when v(cmp_clk)=$&half rise=1 from=$&start to=$&t_end
@@ -276,12 +270,13 @@ if failed > 0
   quit 1
 end
 
-* gate difference when the gates are isolated, at d = 0 and at -20 mV
+* gate difference when the gates are isolated, at d = 0 and at -20 mV, at the ends of the second
+* and third periods
 let gate_difference = v(xdut.g_p) - v(xdut.g_n)
 let t_zero = missing
 let t_step = missing
-meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=75n to=100n
-meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=125n to=150n
+meas tran t_zero when v(xdut.clock_b)=$&half fall=1 from=90n to=110n
+meas tran t_step when v(xdut.clock_b)=$&half fall=1 from=140n to=160n
 let g_zero = missing
 let g_step = missing
 if t_zero < 1e98

@@ -167,3 +167,131 @@ proc wholecircuit::search_close {} {
     puts -nonewline $file $log
     close $file
 }
+
+# Production trim: the shipped trim FSM, cosimulated through d_cosim, drives the
+# code and calibration pins from trim_start (two cycles after the reset release)
+# until trim_done and one cycle more. Returns the clocks it took and the code it
+# stored. Times in ns.
+namespace eval wholecircuit {
+    variable trim_period 50
+    variable trim_release 51
+    variable trim_start 101
+    variable trim_max_clocks 48
+}
+
+proc wholecircuit::trim_level {figures name vdd} {
+    set value [measure::figure $figures $name]
+    if {$value < 0.1 * $vdd} {
+        return 0
+    }
+    if {$value > 0.9 * $vdd} {
+        return 1
+    }
+    error "$name ends at $value V, neither low nor high"
+}
+
+proc wholecircuit::trim_deck {vdd library} {
+    variable trim_period
+    variable trim_release
+    variable trim_start
+    variable trim_max_clocks
+    variable root
+    set period $trim_period
+    set release $trim_release
+    set start $trim_start
+    set max_clocks $trim_max_clocks
+    set threshold [expr {$vdd / 2.0}]
+    set edge [expr {$period * ($start / $period)}]
+    # One cycle and 2 ns of bridge delays past the last allowed clock, so that a
+    # trim done at that clock still gets its extra cycle.
+    set bound [expr {$edge + ($max_clocks + 1) * $period + 2}]
+    return [subst {
+vres res 0 0
+vrst rst_n 0 pwl(0 0 ${release}n 0 [expr {$release + 0.1}]n {vdd})
+vstart trim_start 0 pwl(0 0 ${start}n 0 [expr {$start + 0.1}]n {vdd})
+.model trim_cosim d_cosim simulation="$library" delay=0.5n
+.include [file join $root bench trim_logic.spice]
+.control
+set num_threads=1
+save clk trim_start trim_done readback c0 c1 c2 c3 c4 ch cal_en cal_neg
+
+* until trim_done, then one more cycle
+stop when v(trim_done) > $threshold
+tran 0.1n ${bound}n 0 0.5n
+let last = length(time) - 1
+if time\[last\] ge ${bound}n - 0.1n or v(trim_done)\[last\] lt $threshold
+  echo error: trim_done did not rise within $max_clocks clocks of trim_start
+  quit 1
+end
+let finish = time\[last\] + ${period}n
+delete all
+stop when time > \$&finish
+resume
+
+let last = length(time) - 1
+let t_end = time\[last\]
+meas tran t_clock when v(clk)=$threshold rise=1
+meas tran t_start when v(trim_start)=$threshold rise=1
+meas tran t_done when v(trim_done)=$threshold rise=1
+meas tran readback_max max v(readback)
+let c0_end = v(c0)\[last\]
+let c1_end = v(c1)\[last\]
+let c2_end = v(c2)\[last\]
+let c3_end = v(c3)\[last\]
+let c4_end = v(c4)\[last\]
+let ch_end = v(ch)\[last\]
+let cal_en_end = v(cal_en)\[last\]
+let cal_neg_end = v(cal_neg)\[last\]
+let done_end = v(trim_done)\[last\]
+print t_end t_clock t_start t_done readback_max
+print c0_end c1_end c2_end c3_end c4_end ch_end cal_en_end cal_neg_end done_end
+.endc
+}]
+}
+
+proc wholecircuit::production_trim {vdd temp} {
+    variable root
+    variable trim_period
+    variable trim_max_clocks
+    set period $trim_period
+    set library [file join $root build cosim trim_cosim.so]
+    if {![file isfile $library]} {
+        error "$library is missing; build it with make cosim"
+    }
+    set began [clock milliseconds]
+    set figures [run trim $vdd $temp "vcal=60m" [trim_deck $vdd $library] 1800 0]
+    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+
+    # clock edges from the one before trim_start to the one that raised trim_done
+    set scale 1e9
+    set clock [expr {$scale * [measure::figure $figures t_clock]}]
+    set started [expr {$scale * [measure::figure $figures t_start]}]
+    set done [expr {$scale * [measure::figure $figures t_done]}]
+    set end [expr {$scale * [measure::figure $figures t_end]}]
+    set clocks [expr {int(floor(($done - $clock) / $period)) - int(floor(($started - $clock) / $period))}]
+    if {$clocks < 1} {
+        error "trim_done rose at $done ns, before the first clock after trim_start at $started ns"
+    }
+    if {$clocks > $trim_max_clocks} {
+        error "trim_done rose $clocks clocks after trim_start, later than the $trim_max_clocks allowed"
+    }
+    if {$end < $done + $period - 1} {
+        error "simulation ended at $end ns, less than a cycle after trim_done at $done ns"
+    }
+    puts stderr [format "trim: %.0f ns in %.0f s, %.2f s a cycle" $end $seconds [expr {$seconds * $period / $end}]]
+
+    # final state
+    if {[measure::figure $figures readback_max] > $vdd / 2.0} {
+        error "the readback error flag rose during the trim"
+    }
+    foreach {name value} {cal_en_end 0 cal_neg_end 0 ch_end 0 done_end 1} {
+        if {[trim_level $figures $name $vdd] != $value} {
+            error "$name is not $value after trim_done"
+        }
+    }
+    set code 0
+    foreach bit {4 3 2 1 0} {
+        set code [expr {2 * $code + [trim_level $figures c${bit}_end $vdd]}]
+    }
+    return [list $clocks $code]
+}

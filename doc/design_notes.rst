@@ -168,7 +168,8 @@ they took 7% of the Newton iterations and 12% of the time, and they drew switchi
 chain now starts from ``hld``, which stays low outside the trim, so the strobe still comes about 2
 ns after stop in the trim, one gate later than before. The supply current fell from 100.6 uA to 98.5
 uA and the trim rows are unchanged (``power`` and ``trim`` benches in the signoff run below,
-schematic).
+schematic). The chain was removed later, when the strobe moved to the
+rising clock (see the note on the production trim two codes low).
 
 Quiet ripple samples on a moving supply
 ---------------------------------------
@@ -411,10 +412,12 @@ current and the ramp's timing alone (see the note on the reach of the trim bank)
 Comparator with real drivers and inputs
 ---------------------------------------
 
-The comparator bench now drives its phases through kit inverters, takes its strobe from hld
-through a kit copy of the phase generator's nine delay stages, places the held outputs on the
+This note describes the comparator with its strobe about 2 ns after stop, as it was until the
+strobe moved to the rising clock (next note). The comparator bench drove its phases through kit
+inverters, took its strobe from hld through a kit copy of the phase generator's nine delay
+stages then in use, placed the held outputs on the
 next stage's 200 fF capacitors behind the core's open amplify switches and the next stage's
-switch, and loads cmp with a flip-flop input and its wire. It decides 2 of its 12 periods wrongly
+switch, and loaded cmp with a flip-flop input and its wire. It decided 2 of its 12 periods wrongly
 at typical, 6 at slow (with no resolution time, because the smallest input is among them) and 1
 at fast (``strongarm`` bench, schematic), where the bench with ideal drive had none.
 
@@ -439,6 +442,63 @@ or a target sampled at vcm, and a strobe that leaves the outputs time to settle.
 of commit 05c3fe7 (schematic core) the production trim met its rows with this comparator (37
 clocks, gain 2.980 to 3.019). The comparator rows are judged at each corner's own supply and
 temperature.
+
+Production trim two codes low
+-----------------------------
+
+The gain bench used to find its code with a binary search on the held gain, which picks code 16
+at every corner. Run with the code that the production trim stores (the trim FSM cosimulated, as
+the trim bench runs it, at 1.8 V and 25 C, then the nine supply and temperature points with that
+code), typical stored code 14 and the gain fell to 2.8736 at 1.9 V and -20 C against the 2.88 of
+gain_trimmed (``gain`` bench, tt, on the circuit of commit fa06c28, extracted core).
+
+In scratch copies of the whole circuit at 1.8 V and 25 C with the code held (extracted core),
+the held output keeps moving after stop. At typical, code 16 and 60 mV in normal operation it
+peaks at 191.0 mV 4.5 ns after stop and falls to 183.7 mV at the next rising edge, while the
+core's drains slew to their rails behind the open amplify switches (an n drain reaches 20 mV 6 ns
+after stop, a p drain is still rising at the edge). The comparator isolated its gates 1.7 ns after
+hld, when the output stood about 2% above what the next stage takes. From the gate difference at
+isolation at codes 15 and 17 in both searches, the comparator flipped at a held output, read just
+before the edge, of +175.95 and -176.89 mV at typical, +178.96 and -179.97 mV at ss and +175.57
+and -176.44 mV at ff, against 180 mV either way. Both searches acted on a target 0.3% to 2.2%
+too small, and the mean of the two does not cancel an error of the same sign. With the
+comparator's hold, strobe and plate reset driven from ideal sources in the scratch copy (strobe
+0.3 ns after the rising edge, hold until 1 ns after it, plate reset from 2 ns after it to the
+falling clock), it flipped at +180.01 and -179.99 mV at typical.
+
+The comparator therefore now judges the held output at the rising clock, as the next stage takes
+it. The phase generator's arm latch is set by hld at stop and cleared once the clock is low again
+with hld low, the strobe is the clk pin and arm through a NAND2 and an inverter, and the
+comparator isolates its gates 0.22 to 0.29 ns before rst rises; two delay stages hold hld's fall
+back until 1.0 to 1.4 ns after the edge (tt, ss and ff at 1.8 V and 25 C). The FSM is unchanged: at
+the rising edge that ends a trial's third cycle it reads the decision strobed one edge earlier on
+the trial's second cycle, where it read the third before, and the trim still takes 37 clocks. The
+nine-stage strobe delay is gone.
+
+The comparator's plate reset had to move as well. On the output reset, opening after rst, the
+plates stored 180.9 mV of the 180 mV target: rst releases the core and the replica, whose kick on
+vcm reaches the plates as a difference through the reset switches' unequal resistance on the
+0.99 V and 0.81 V sides. Opened from the clk pin through a NAND3, pfets first, they stored 181.3
+mV. With the nfets three gates after clk falls and the pfets four, with rst, they store 180.21
+mV at typical, 180.00 mV at ss and 180.45 mV at ff, and the comparator flips at +180.19 and
+-180.13 mV (tt), +179.80 and -179.72 mV (ss) and +180.48 and -180.45 mV (ff). Reset switches of
+half the width stored 179.97, 179.92 and 180.04 mV and flipped at +179.93 and -179.85 (tt),
++179.69 and -179.62 (ss) and +180.07 and -180.07 mV (ff), but the comparator bench then decided 2
+of 12 periods wrongly at fast where the full width gives none, and resolved in 4.36 ns at slow
+against the 4 ns of strongarm_resolve, so the block keeps the full width. The strobe and the
+plate reset hang on the clk pin, so ckb and ck, which time the core, carry no extra load. The
+plate switches no longer load rst, which now falls 19 ps earlier, and at typical the held output
+at code 16 with 60 mV (normal operation, scratch) fell from 183.60 to 183.13 mV.
+
+With these phases the comparator bench decides 2 (typical), 2 (slow) and 0 (fast) of its 12
+periods wrongly, against 2, 6 and 1 before, and resolves in 1.99, 3.61 and 1.43 ns (``strongarm``
+bench, one run a corner, schematic). The production trim stores code 17 at typical and fast and
+16 at slow, and gain_trimmed gives 2.984 to 3.087 (tt), 2.913 to 3.055 (slow) and 2.998 to 3.079
+(fast) over the nine points (``gain`` bench, one run a corner, extracted core). At typical the
+straight search crossed 180 mV at code 14.97 and the crossed search at 17.6, a mean of 16.3; the
+straight search's trial at code 15 read 180.07 mV just below the comparator's trip of 180.19 mV
+and ended at 15.0 rather than 14.5, and the FSM's rounded mean of the two floored searches gave
+17 (scratch copy of the gain bench's trim with cmp and the gates recorded).
 
 Supply memory in the bias levels
 --------------------------------
@@ -794,9 +854,10 @@ fails. At code 16 the amplify window ends after the next rising clock edge at fa
 samples and gain_trimmed fails at those points. At slow the window ends just before the edge and
 comes later every cycle until it passes it, so the slow corner does not settle after power-up.
 At typical the gain stops rising above about code 16, which misleads the trim's binary search.
-In trim mode the comparator strobes after the rising edge at which the FSM reads cmp, or not at
-all (typical with code 31, slow with code 16), so the production trim stores wrong codes at
-typical, slow and fast. The stop comes late because the detector, at about 1 uA a branch, cannot
+In trim mode the comparator, whose strobe then came 2 ns after stop, strobed after the rising
+edge at which the FSM reads cmp, or not at all (typical with code 31, slow with code 16), so the
+production trim stored wrong codes at typical, slow and fast (runs before the strobe moved to the
+rising clock edge). The stop comes late because the detector, at about 1 uA a branch, cannot
 carry its wiring (the runs with groups of wiring removed above), and its speed already misses the
 v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its estimated wire loads until
 the detector is redesigned, and the drawn v2t is judged by its own configuration.

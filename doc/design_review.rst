@@ -6,8 +6,9 @@ requirements and the plan, and ran nothing. A second review of the plan added ca
 first whole circuit was reviewed from its netlists, benches and waveforms and by diagnostic runs in
 scratch copies, and its findings are cases 15 to 28. The review of the drawn core numbered its
 cases 29 to 40, which enter this table as their fixes land, case 41 came from the whole-circuit
-gain at the ends of the trim range, and case 42 from the documents' account of the drawn v2t, the
-output load and power-down. Each row gives the failing case, its severity, the fix taken
+gain at the ends of the trim range, case 42 from the documents' account of the drawn v2t, the
+output load and power-down, and case 43 from the production trim's code over supply and
+temperature. Each row gives the failing case, its severity, the fix taken
 into the design and the test or run that covers it in this project.
 
 .. list-table::
@@ -221,3 +222,9 @@ into the design and the test or run that covers it in this project.
      - medium
      - Pin table, layout_v2t and design notes state them.
      - README, signoff/pending
+   * - 43
+     - The comparator judged the output 2 ns after stop, while the core's drains still moved it
+       2%, so the production trim stored code 14 (typical).
+     - high
+     - Strobe at the next rising clock; plate reset before rst.
+     - gain_trimmed; strongarm

@@ -19,6 +19,13 @@ xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps
 xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 .ends phase_gen_nor3
 
+.subckt phase_gen_nand2 a b y vdd vss wn=0.84 wp=0.84
+xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends phase_gen_nand2
+
 * delay stage, long channel for about 0.1 ns a stage
 .subckt phase_gen_dly a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,7 +38,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_gen_lag
 
-.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b thr thr_b hld hld_b cmp_clk cal_neg_b vdd vss
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b thr thr_b hld hld_b cmp_clk crst crst_b cal_neg_b vdd vss
 
 * clock held high in power-down
 xck0 clk pd ckb vdd vss phase_gen_nor2
@@ -114,21 +121,31 @@ xr7 ampr0 ampr1 vdd vss phase_gen_inv wn=0.84 wp=1.68
 xr8 ampr1 ampr vdd vss phase_gen_inv wn=2 wp=4
 xr9 ampr ampr_b vdd vss phase_gen_inv wn=2 wp=4
 
-* trim only: hold and strobe 2 ns after stop
-* The strobe delay starts from hld rather than stop, so its nine stages rest
-* outside the trim instead of toggling every cycle.
-xh1 qtb cal_en_b hld vdd vss phase_gen_nor2
+* trim only: hold from stop until just after the next rising clock, strobe at that clock
+* After stop the core's drains still slew to their rails for about 10 ns and carry the held
+* output with them by about 2% of its value, so the comparator judges the output at the rising
+* clock, as the next stage takes it. The strobe and the comparator's plate reset are gated from
+* the clk pin, so that ckb and ck, which time the core, carry no extra load. The comparator
+* isolates its gates three gates after clk rises, ahead of rst (four gates) and of hld's fall,
+* which two delay stages hold back. The arm latch is set by hld and cleared once the clock is low with
+* hld low, or outside the trim, so the strobe lasts the clock's high half and the comparator
+* precharges in the low half.
+xh1 qtb cal_en_b hld0 vdd vss phase_gen_nor2
+xh3 hld0 h3 vdd vss phase_gen_dly
+xh4 h3 hld vdd vss phase_gen_dly
 xh2 hld hld_b vdd vss phase_gen_inv
-xc1 hld c1 vdd vss phase_gen_dly
-xc2 c1 c2 vdd vss phase_gen_dly
-xc3 c2 c3 vdd vss phase_gen_dly
-xc4 c3 c4 vdd vss phase_gen_dly
-xc5 c4 c5 vdd vss phase_gen_dly
-xc6 c5 c6 vdd vss phase_gen_dly
-xc7 c6 c7 vdd vss phase_gen_dly
-xc8 c7 c8 vdd vss phase_gen_dly
-xc9 c8 c9 vdd vss phase_gen_dly
-xc10 qtb c9 cal_en_b cmp_clk0 vdd vss phase_gen_nor3
-xc11 cmp_clk0 cmp_clkb vdd vss phase_gen_inv
-xc12 cmp_clkb cmp_clk vdd vss phase_gen_inv
+xm1 clk hld rck vdd vss phase_gen_nor2
+xm2 rck cal_en_b armb arm vdd vss phase_gen_nor3
+xm3 hld arm armb vdd vss phase_gen_nor2
+xm4 clk arm cmp_clk_b vdd vss phase_gen_nand2
+xm5 cmp_clk_b cmp_clk vdd vss phase_gen_inv
+
+* Comparator plate reset, trim only, from the output reset to the falling clock. Its nfets open
+* three gates after clk falls and its pfets four, with rst. Opened after rst (as on orst), the
+* plates took the kick of the released core and replica on vcm as a difference through the
+* reset switches' unequal resistance on the 0.99 V and 0.81 V sides (0.5% of the target at
+* typical); with the pfets opened first it was 0.7%, and with this order it is about 0.1%.
+xq0 clk clk_b vdd vss phase_gen_inv $ minimum, the clk pin's only load on this path
+xq1 clk_b orst_b cal_en_b crst vdd vss phase_gen_nor3
+xq2 crst crst_b vdd vss phase_gen_inv wn=2 wp=4 $ as rst_b's driver, for the plate switches' 32 fF of gates
 .ends phase_gen

@@ -2,8 +2,10 @@
 
 * hold sequence
 * The right plates freeze on hld itself and the hold switches close four stages later, so the
-* freeze never sees the hold switches' channel charge. hld and cmp_clk toggle only during trim,
-* so these chains draw no current in normal operation.
+* freeze never sees the hold switches' channel charge. hld comes at stop and falls just after the
+* next rising clock, at which cmp_clk strobes; rst (the plate reset) runs from the output reset to
+* the falling clock. All three toggle only during trim, so these chains draw no current in normal
+* operation.
 xhold_first_n hold_first hld vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets the freeze-to-hold delay at ss
 xhold_first_p hold_first hld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, as hold_first_n
 xhold_second_n hold_second hold_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
@@ -21,7 +23,7 @@ xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xclock_p clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, low-leakage length
 
 * target select
-xstraight_pn tgt_p cal_neg_b target_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the plate reset, about seven time constants within rst at ss
+xstraight_pn tgt_p cal_neg_b target_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the plate reset, about seven time constants within the reset half at ss
 xstraight_pp tgt_p cal_neg target_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the 0.99 V side at ss, where the nfet is nearly off
 xcrossed_pn tgt_n cal_neg target_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as straight_pn
 xcrossed_pp tgt_n cal_neg_b target_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as straight_pp
@@ -35,7 +37,7 @@ xreset_pn target_p rst plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.1
 xreset_pp target_p rst_b plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for the 0.99 V side
 xreset_dummy_pn plate_p rst_b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half width, takes the plate's half of the channel charge
 xreset_dummy_pp plate_p rst plate_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
-xhold_pn out_p hold_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ smaller hold switches misjudge 0.3 mV at ss, see below
+xhold_pn out_p hold_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sized when the strobe came 2 ns after hld, where smaller ones misjudged 0.3 mV at ss
 xhold_pp out_p hold_b_late plate_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the nfet for the 0.99 V side
 xhold_plate_dummy_pn plate_p hold_b_late plate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width on each side of the switch
 xhold_plate_dummy_pp plate_p hold_late plate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
@@ -51,9 +53,8 @@ xhold_plate_dummy_nn plate_n hold_b_late plate_n vss sky130_fd_pr__nfet_01v8_lvt
 xhold_plate_dummy_np plate_n hold_late plate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
 xhold_out_dummy_nn out_n hold_b_late out_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half width
 xhold_out_dummy_np out_n hold_late out_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half width
-* The hold switch is still weak at ss when the comparator starts, 2 ns after hld, so plate and out
-* have not equalized yet. Half-width dummies on both sides keep each side's charge balanced in the
-* meantime. Switch and dummies put about 40 fF on each output in normal operation.
+* The hold switch is weak at ss. Half-width dummies on both sides keep each side's charge balanced
+* while it closes and opens. Switch and dummies put about 40 fF on each output in normal operation.
 
 * sampling capacitors and right plates
 xsample_p plate_p right_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, as large as the plate reset can settle at ss

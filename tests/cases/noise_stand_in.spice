@@ -15,7 +15,7 @@
 
 * phases: plate short at 26 ns, amplify edge at 26.2 ns, detectors released at 28 ns, core
 * window from 30 ns to 40 ns
-.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b thr thr_b hld hld_b cmp_clk cal_neg_b vdd vss
+.subckt phase_gen clk pd cal_en cal_neg stop_b start_b rst rst_b orst orst_b ti ti_b tc tc_b tx tx_b sh sh_b shc shc_b amp amp_b ampr ampr_b thr thr_b hld hld_b cmp_clk crst crst_b cal_neg_b vdd vss
 vrst rst vss pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vrst_b rst_b vss pwl(0 0 1n 0 1.1n {vdd})
 vorst orst vss pwl(0 {vdd} 25n {vdd} 25.1n 0)
@@ -39,6 +39,8 @@ vthr_b thr_b vss pwl(0 {vdd} 28n {vdd} 28.1n 0)
 vhld hld vss 0
 vhld_b hld_b vss {vdd}
 vcmp_clk cmp_clk vss 0
+vcrst crst vss 0
+vcrst_b crst_b vss {vdd}
 vcal_neg_b cal_neg_b vss {vdd}
 .ends phase_gen
 

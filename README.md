@@ -45,7 +45,7 @@ is synthesised logic beside it and drives the code and calibration pins.
 | pd | in | power-down, holds the reset state with the bias off; after pd falls the held output is not valid for many clock cycles, while vbn recharges from iref and then vbp comes down |
 | c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical, `span` and `gain` benches in the CI run below, extracted core) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
-| cmp | out | comparator decision, valid before the next rising clock edge with the v2t schematic (with the drawn v2t it strobes after that edge in the trim, see the drawn blocks below) |
+| cmp | out | comparator decision in the trim, strobed at each rising clock edge on the output held up to that edge and valid from about 1 ns after it until the next one; the FSM reads it at the following rising edge, so a trial of three cycles is judged on its second (v2t schematic) |
 
 The FSM's own pins are clk, rst_n, pd, trim_start, trim_ovr, trim_in[4:0], cmp, trim_code[4:0] and
 trim_done. `make trim` runs the production trim, which takes 37 clocks.
@@ -118,7 +118,7 @@ against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 1
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
 | cdl_core | 198.4 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.31 to 3.35 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
-| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window also ends after the clock edge at fast with 1.7 V and 85 C and at typical with 1.9 V and 85 C, the gain falls above code 16 at typical and the comparator strobes after the edge in the trim, so gain_trimmed and the trim fail with it | signoff/v2t.toml, SIGNOFF PASS |
+| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window also ends after the clock edge at fast with 1.7 V and 85 C and at typical with 1.9 V and 85 C, the gain falls above code 16 at typical and, with the strobe 2 ns after stop that the comparator had then, it strobed after the edge in the trim, so gain_trimmed and the trim fail with it (runs before the strobe moved to the rising clock edge) | signoff/v2t.toml, SIGNOFF PASS |
 
 Rows not met and parts not built are listed with their reasons in signoff/pending, and
 doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
