@@ -498,7 +498,17 @@ bench, one run a corner, schematic). The production trim stores code 17 at typic
 straight search crossed 180 mV at code 14.97 and the crossed search at 17.6, a mean of 16.3; the
 straight search's trial at code 15 read 180.07 mV just below the comparator's trip of 180.19 mV
 and ended at 15.0 rather than 14.5, and the FSM's rounded mean of the two floored searches gave
-17 (scratch copy of the gain bench's trim with cmp and the gates recorded).
+17 (scratch copy of the gain bench's trim with cmp and the gates recorded). ``.ci/run`` on a
+clean clone of commit f21c5b1 gave the same codes and gains: gain_trimmed 2.913 to 3.087 over the
+27 points, function 2.913 to 2.997 at code 16, trim_gain 3.001 to 3.036, and the comparator rows
+as above, with resolution met at every corner.
+
+The production trim on mismatch seeds 1 to 3 now ends at codes 13, 16 and 16 with gains of
+3.023, 3.001 and 3.036 (``trim`` bench, typical, 37 clocks each, extracted core), where it ended
+at 20, 16 and 18 before. The seeds are not the same samples as before: the kit draws each
+device's mismatch in netlist order, and the phase generator, which comes first in the top
+netlist, gained devices. In a two-transistor deck with mismatch on, one more device ahead of a
+transistor moved that transistor's drain current from 0.83 uA to 0.25 uA on the same seed.
 
 Supply memory in the bias levels
 --------------------------------
@@ -698,6 +708,18 @@ CPU-minutes, and the ripple and THD runs over the 6 minutes a run, as listed in 
 a clean clone of commit 6622b2d, which changed only documents, gave the same figures in every row
 in 30.1 minutes and 197 CPU-minutes, and on commit d9f7041, again only documents, in 32.7 minutes
 and 211 CPU-minutes.
+
+``.ci/run`` on a clean clone of commit f21c5b1, with the comparator strobed at the rising clock and
+each ``gain`` run starting with a production trim, took 13.1 minutes and 74.5 CPU-minutes on the
+8 cores of another machine, ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t,
+and passed 148 tests with none failed. Read from the run folders, its ripple runs took 4.6 to 5.1
+minutes, its THD runs 4.0 to 4.2, its gain runs 3.8 to 3.9 (a trim of 2.2 to 2.4 minutes and nine
+points each), its trim runs 2.3 and its comparator runs 1.2. This machine is faster than the one
+of the earlier runs: here the gain bench's trim on the circuit of commit fa06c28 took 125 s in a
+scratch run beside other simulations, where the trim runs of commit 9cc6321 took 7.6 to 8.0
+minutes in CI on the earlier machine. On this machine CI fits the 150 CPU-minutes and every run
+the 6 minutes; on the slower machine that has not been shown, and each gain run now carries a
+trim.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
@@ -1273,3 +1295,9 @@ of trip drift, detector delays of 4.03 to 4.26 ns and a delay difference of 1.69
 the core at its optimum time the gain follows the window about twice as steeply, so the ripple and
 supply-step errors now rest on the detector's stop shift, and THD and linearity at slow on the
 next stage's switch and on how closely the window follows the core's optimum at the cold corner.
+
+The comparator's strobe at the rising clock (the note on the production trim two codes low) is no
+new attempt on these rows. In ``.ci/run`` on a clean clone of commit f21c5b1 they gave -49.90 dBc
+for THD at slow (-69.07 at typical, -74.94 at fast), -0.48% of linearity at slow with 1.7 V, 1.87
+to 3.15 mV for the ripple, 1.38 to 2.03 mV and 133 to 192 ps for the supply step, and the same
+V2T and sampler figures as before.

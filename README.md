@@ -83,8 +83,8 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 9cc6321
-on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in 29.5
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit f21c5b1
+on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in 13.1
 minutes. cdl_core is simulated from its drawn layout (Magic's extraction with the kit's junction
 models put back, layout/extract.tcl), every other block from its schematic. The drawn v2t passes
 DRC and LVS and its block row but is judged on its own in signoff/v2t.toml, because its
@@ -93,27 +93,28 @@ signoff/nastrel.limits.toml.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| function_typical | 2.76 to 3.24 | 3.006 at code 16 | tt | extracted core, `function` |
-| function_corners | 2.52 to 3.48 | 2.918 to 3.006 at code 16 | tt, slow, fast | extracted core, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.920 to 3.063, trimmed to code 16 at each corner | one trim a corner, 9 supply and temperature points | extracted core, `gain` |
-| thd | at most -55 dBc | -68.2 dBc at tt, -72.7 dBc at fast, -50.0 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
-| ripple_error | at most 1 mV | 1.84 to 3.14 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
-| offset_sigma | at most 6 mV | 2.00 mV | tt, 20 seeds | extracted core, `offset` |
+| function_typical | 2.76 to 3.24 | 2.997 at code 16 | tt | extracted core, `function` |
+| function_corners | 2.52 to 3.48 | 2.913 to 2.997 at code 16 | tt, slow, fast | extracted core, `function` |
+| gain_trimmed | 2.88 to 3.12 | 2.913 to 3.087, with the code that the production trim stores: 17 (tt), 16 (slow), 17 (fast) | one production trim a corner at 1.8 V and 25 C, 9 supply and temperature points | extracted core with the FSM cosimulated, `gain` |
+| thd | at most -55 dBc | -69.1 dBc at tt, -74.9 dBc at fast, -49.9 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
+| ripple_error | at most 1 mV | 1.87 to 3.15 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
+| offset_sigma | at most 6 mV | 1.63 mV | tt, 20 seeds | extracted core, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 2.934 to 2.992 (missed on two of three seeds) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| supply_current | at most 120 uA | 103.3 uA | tt | extracted core, `power` |
-| trim_span_down | at most -16% | -22.8% to -30.1% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
-| trim_span_up | at least 15% | +16.3% to +21.6% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
-| noise (stretch) | at most 200 uV rms | 258 to 402 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
+| trim_gain | 2.955 to 3.045 | 3.001 to 3.036 (codes 13, 16 and 16) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| supply_current | at most 120 uA | 102.8 uA | tt | extracted core, `power` |
+| trim_span_down | at most -16% | -22.9% to -30.5% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
+| trim_span_up | at least 15% | +16.3% to +21.5% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
+| noise (stretch) | at most 200 uV rms | 260 to 404 uV rms, an estimate from every sampled kT/C, the core's channel noise and the V2T's gain noise | tt, slow, fast | extracted core, `noise` |
 | model_gain, model_thd, logic_bench, logic_reset, flow_* | | not built yet | | |
 
 The project's own rows are in signoff/nastrel.toml. Memory (14 uV at most), the latest stop
-(43.0 ns at most), the sampler's pedestal and gain rows and the comparator's idle current and
-input fraction are met, and linearity is met at fast and at slow with 1.9 V. Missed are linearity
-at slow with 1.7 V (-0.46%), the supply step (1.38 to 2.05 mV and 127 to 196 ps), the V2T rows
+(43.0 ns at most), the sampler's pedestal and gain rows and the comparator's resolution time (3.6
+ns at most), idle current and input fraction are met, and linearity is met at fast and at slow
+with 1.9 V. Missed are linearity at slow with 1.7 V (-0.48%), the supply step (1.38 to 2.03 mV and
+133 to 192 ps), the V2T rows
 (delays of 4.0 to 4.3 ns, a stop-start difference of 1.7 to 1.9 ns, a trip drift of -18.6 to
 -20.8 mV), the sampler's tracking at slow with the drawn core as its load (11.5 time constants
-against 12), and the comparator's decisions with real drivers (1 to 6 wrong of 12).
+against 12), and the comparator's decisions with real drivers (0 to 2 wrong of 12).
 
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
