@@ -460,8 +460,9 @@ after stop, a p drain is still rising at the edge). The comparator isolated its 
 hld, when the output stood about 2% above what the next stage takes. From the gate difference at
 isolation at codes 15 and 17 in both searches, the comparator flipped at a held output, read just
 before the edge, of +175.95 and -176.89 mV at typical, +178.96 and -179.97 mV at ss and +175.57
-and -176.44 mV at ff, against 180 mV either way. Both searches acted on a target 0.3% to 2.2%
-too small, and the mean of the two does not cancel an error of the same sign. With the
+and -176.44 mV at ff, against 180 mV either way. Both searches acted on a target too small, by
+1.7% to 2.5% at typical and ff and by 0.0% to 0.6% at ss, and the mean of the two does not cancel
+an error of the same sign. With the
 comparator's hold, strobe and plate reset driven from ideal sources in the scratch copy (strobe
 0.3 ns after the rising edge, hold until 1 ns after it, plate reset from 2 ns after it to the
 falling clock), it flipped at +180.01 and -179.99 mV at typical.
@@ -470,8 +471,8 @@ The comparator therefore now judges the held output at the rising clock, as the 
 it. The phase generator's arm latch is set by hld at stop and cleared once the clock is low again
 with hld low, the strobe is the clk pin and arm through a NAND2 and an inverter, and the
 comparator isolates its gates 0.22 to 0.29 ns before rst rises; two delay stages hold hld's fall
-back until 1.0 to 1.4 ns after the edge (tt, ss and ff at 1.8 V and 25 C). The FSM is unchanged: at
-the rising edge that ends a trial's third cycle it reads the decision strobed one edge earlier on
+back until 1.0 to 1.4 ns after the edge (tt, ss and ff at 1.8 V and 25 C). The FSM is unchanged:
+at the rising edge that ends a trial's third cycle it reads the decision strobed one edge earlier on
 the trial's second cycle, where it read the third before, and the trim still takes 37 clocks. The
 nine-stage strobe delay is gone.
 
@@ -479,16 +480,16 @@ The comparator's plate reset had to move as well. On the output reset, opening a
 plates stored 180.9 mV of the 180 mV target: rst releases the core and the replica, whose kick on
 vcm reaches the plates as a difference through the reset switches' unequal resistance on the
 0.99 V and 0.81 V sides. Opened from the clk pin through a NAND3, pfets first, they stored 181.3
-mV. With the nfets three gates after clk falls and the pfets four, with rst, they store 180.21
-mV at typical, 180.00 mV at ss and 180.45 mV at ff, and the comparator flips at +180.19 and
--180.13 mV (tt), +179.80 and -179.72 mV (ss) and +180.48 and -180.45 mV (ff). Reset switches of
-half the width stored 179.97, 179.92 and 180.04 mV and flipped at +179.93 and -179.85 (tt),
-+179.69 and -179.62 (ss) and +180.07 and -180.07 mV (ff), but the comparator bench then decided 2
-of 12 periods wrongly at fast where the full width gives none, and resolved in 4.36 ns at slow
-against the 4 ns of strongarm_resolve, so the block keeps the full width. The strobe and the
-plate reset hang on the clk pin, so ckb and ck, which time the core, carry no extra load. The
-plate switches no longer load rst, which now falls 19 ps earlier, and at typical the held output
-at code 16 with 60 mV (normal operation, scratch) fell from 183.60 to 183.13 mV.
+mV. With the nfets two gates after clk falls and the pfets three, about when rst falls, they
+store 180.21 mV at typical, 180.00 mV at ss and 180.45 mV at ff, and the comparator flips at
++180.19 and -180.13 mV (tt), +179.80 and -179.72 mV (ss) and +180.48 and -180.45 mV (ff).
+Reset switches of half the width stored 179.97, 179.92 and 180.04 mV and flipped at +179.93 and
+-179.85 (tt), +179.69 and -179.62 (ss) and +180.07 and -180.07 mV (ff), but the comparator bench
+then decided 2 of 12 periods wrongly at fast where the full width gives none, and resolved in 4.36
+ns at slow against the 4 ns of strongarm_resolve, so the block keeps the full width. The strobe and
+the plate reset hang on the clk pin, so ckb and ck, which time the core, carry no extra load. The
+plate switches no longer load rst, which now falls 19 ps earlier, and at typical the held output at
+code 16 with 60 mV (normal operation, scratch) fell from 183.60 to 183.13 mV.
 
 With these phases the comparator bench decides 2 (typical), 2 (slow) and 0 (fast) of its 12
 periods wrongly, against 2, 6 and 1 before, and resolves in 1.99, 3.61 and 1.43 ns (``strongarm``
@@ -714,12 +715,15 @@ each ``gain`` run starting with a production trim, took 13.1 minutes and 74.5 CP
 8 cores of another machine, ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t,
 and passed 148 tests with none failed. Read from the run folders, its ripple runs took 4.6 to 5.1
 minutes, its THD runs 4.0 to 4.2, its gain runs 3.8 to 3.9 (a trim of 2.2 to 2.4 minutes and nine
-points each), its trim runs 2.3 and its comparator runs 1.2. This machine is faster than the one
+points each), its trim runs 2.3 and its comparator runs 1.2, and the benches of nastrel.toml took
+70 minutes of simulation: ripple 19.4, THD 12.5, gain 11.5, trim 6.9, offset 4.6, strongarm 3.4,
+span 3.0, v2t 2.2, held 1.9, supply_step 1.8 and the rest under 1 each. This machine is faster than the one
 of the earlier runs: here the gain bench's trim on the circuit of commit fa06c28 took 125 s in a
 scratch run beside other simulations, where the trim runs of commit 9cc6321 took 7.6 to 8.0
 minutes in CI on the earlier machine. On this machine CI fits the 150 CPU-minutes and every run
 the 6 minutes; on the slower machine that has not been shown, and each gain run now carries a
-trim.
+trim. On commit eeed726, which changed only documents and the pending list, ``.ci/run`` gave the
+same figures in every row in 13.9 minutes and 80.0 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------

@@ -127,9 +127,9 @@ xr9 ampr ampr_b vdd vss phase_gen_inv wn=2 wp=4
 * clock, as the next stage takes it. The strobe and the comparator's plate reset are gated from
 * the clk pin, so that ckb and ck, which time the core, carry no extra load. The comparator
 * isolates its gates three gates after clk rises, ahead of rst (four gates) and of hld's fall,
-* which two delay stages hold back. The arm latch is set by hld and cleared once the clock is low with
-* hld low, or outside the trim, so the strobe lasts the clock's high half and the comparator
-* precharges in the low half.
+* which two delay stages hold back. The arm latch is set by hld and cleared once the clock is
+* low with hld low, or outside the trim, so the strobe lasts the clock's high half and the
+* comparator precharges in the low half.
 xh1 qtb cal_en_b hld0 vdd vss phase_gen_nor2
 xh3 hld0 h3 vdd vss phase_gen_dly
 xh4 h3 hld vdd vss phase_gen_dly
@@ -141,7 +141,8 @@ xm4 clk arm cmp_clk_b vdd vss phase_gen_nand2
 xm5 cmp_clk_b cmp_clk vdd vss phase_gen_inv
 
 * Comparator plate reset, trim only, from the output reset to the falling clock. Its nfets open
-* three gates after clk falls and its pfets four, with rst. Opened after rst (as on orst), the
+* two gates after clk falls and its pfets three, about when rst falls (four gates on a heavier
+* load). Opened after rst (as on orst), the
 * plates took the kick of the released core and replica on vcm as a difference through the
 * reset switches' unequal resistance on the 0.99 V and 0.81 V sides (0.5% of the target at
 * typical); with the pfets opened first it was 0.7%, and with this order it is about 0.1%.
