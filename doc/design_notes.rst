@@ -487,7 +487,9 @@ Reset switches of half the width stored 179.97, 179.92 and 180.04 mV and flipped
 -179.85 (tt), +179.69 and -179.62 (ss) and +180.07 and -180.07 mV (ff), but the comparator bench
 then decided 2 of 12 periods wrongly at fast where the full width gives none, and resolved in 4.36
 ns at slow against the 4 ns of strongarm_resolve, so the block keeps the full width. The strobe and
-the plate reset hang on the clk pin, so ckb and ck, which time the core, carry no extra load. The
+the plate reset hang on the clk pin, so ckb and ck, which time the core, carry no extra load: a
+plate-reset gate of 2 um and 8 um on ckb had delayed rst by 135 ps at the rising edge and 174 ps
+at the falling one (scratch, typical). The
 plate switches no longer load rst, which now falls 19 ps earlier, and at typical the held output at
 code 16 with 60 mV (normal operation, scratch) fell from 183.60 to 183.13 mV.
 
@@ -723,7 +725,8 @@ scratch run beside other simulations, where the trim runs of commit 9cc6321 took
 minutes in CI on the earlier machine. On this machine CI fits the 150 CPU-minutes and every run
 the 6 minutes; on the slower machine that has not been shown, and each gain run now carries a
 trim. On commit eeed726, which changed only documents and the pending list, ``.ci/run`` gave the
-same figures in every row in 13.9 minutes and 80.0 CPU-minutes.
+same figures in every row in 13.9 minutes and 80.0 CPU-minutes, and on commit a4a51a4 (comments
+and documents only) in 13.4 minutes and 76.6 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
