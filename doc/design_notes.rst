@@ -877,17 +877,13 @@ clean clone of commit 9cc6321, extracted v2t), so the row is met, while the stop
 than the 45 ns that the whole circuit allows.
 
 With both blocks drawn in the whole circuit, as the top netlist instantiates them (code pins
-static, each output through the next stage's switch to 200 fF), more than the code-31 stop
-fails. At code 16 the amplify window ends after the next rising clock edge at fast with 1.7 V and
-85 C and at typical with 1.9 V and 85 C, so the held output still moves while the next stage
-samples and gain_trimmed fails at those points. At slow the window ends just before the edge and
-comes later every cycle until it passes it, so the slow corner does not settle after power-up.
-At typical the gain stops rising above about code 16, which misleads the trim's binary search.
-In trim mode the comparator, whose strobe then came 2 ns after stop, strobed after the rising
-edge at which the FSM reads cmp, or not at all (typical with code 31, slow with code 16), so the
-production trim stored wrong codes at typical, slow and fast (runs before the strobe moved to the
-rising clock edge). The stop comes late because the detector, at about 1 uA a branch, cannot
-carry its wiring (the runs with groups of wiring removed above), and its speed already misses the
+static, each output through the next stage's switch to 200 fF), more than the code-31 stop fails.
+Its code-16 window is longer than the schematic's, so the gain at code 16, held at the clock edge,
+lies above the limits of function_typical and function_corners at tt, slow and fast, and the
+production trim, which looks for 3.0, ends at the bottom codes. In trim mode at code 31 the
+comparator strobes after the rising clock edge. Function, gain_trimmed and the trim fail with it.
+The window is long and the stop late because the detector, at about 1 uA a branch, cannot carry
+its wiring (the runs with groups of wiring removed above), and its speed already misses the
 v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its estimated wire loads until
 the detector is redesigned, and the drawn v2t is judged by its own configuration.
 

@@ -7,9 +7,10 @@ first whole circuit was reviewed from its netlists, benches and waveforms and by
 scratch copies, and its findings are cases 15 to 28. The review of the drawn core numbered its
 cases 29 to 40, which enter this table as their fixes land, case 41 came from the whole-circuit
 gain at the ends of the trim range, case 42 from the documents' account of the drawn v2t, the
-output load and power-down, and case 43 from the production trim's code over supply and
-temperature. Each row gives the failing case, its severity, the fix taken
-into the design and the test or run that covers it in this project.
+output load and power-down, case 43 from the production trim's code over supply and
+temperature, and case 44 from the documents' account of the drawn v2t with the 6 um fixed ramp
+capacitors. Each row gives the failing case, its severity, the fix taken into the design and the
+test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +229,8 @@ into the design and the test or run that covers it in this project.
      - high
      - Strobe at the next rising clock; plate reset before rst.
      - gain_trimmed; strongarm
+   * - 44
+     - Documents gave the drawn v2t's whole-circuit failures of the 8.8 um ramp capacitors.
+     - low
+     - They state the 6 um failures: longer code-16 window, trim at bottom codes.
+     - README, signoff/pending

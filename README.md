@@ -119,7 +119,7 @@ against 12), and the comparator's decisions with real drivers (0 to 2 wrong of 1
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
 | cdl_core | 198.4 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.31 to 3.35 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
-| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window also ends after the clock edge at fast with 1.7 V and 85 C and at typical with 1.9 V and 85 C, the gain falls above code 16 at typical and, with the strobe 2 ns after stop that the comparator had then, it strobed after the edge in the trim, so gain_trimmed and the trim fail with it (runs before the strobe moved to the rising clock edge) | signoff/v2t.toml, SIGNOFF PASS |
+| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window is longer than the schematic's, so the gain at code 16 lies above the function rows' limits, the production trim ends at the bottom codes, and at code 31 the comparator strobes after the clock edge, so function, gain_trimmed and the trim fail with it | signoff/v2t.toml, SIGNOFF PASS |
 
 Rows not met and parts not built are listed with their reasons in signoff/pending, and
 doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
