@@ -725,8 +725,9 @@ scratch run beside other simulations, where the trim runs of commit 9cc6321 took
 minutes in CI on the earlier machine. On this machine CI fits the 150 CPU-minutes and every run
 the 6 minutes; on the slower machine that has not been shown, and each gain run now carries a
 trim. On commit eeed726, which changed only documents and the pending list, ``.ci/run`` gave the
-same figures in every row in 13.9 minutes and 80.0 CPU-minutes, and on commit a4a51a4 (comments
-and documents only) in 13.4 minutes and 76.6 CPU-minutes.
+same figures in every row in 13.9 minutes and 80.0 CPU-minutes, on commit a4a51a4 (comments
+and documents only) in 13.4 minutes and 76.6 CPU-minutes, and on commit 44f5cc7 (documents only)
+in 12.8 minutes and 73.5 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
