@@ -727,7 +727,10 @@ the 6 minutes; on the slower machine that has not been shown, and each gain run 
 trim. On commit eeed726, which changed only documents and the pending list, ``.ci/run`` gave the
 same figures in every row in 13.9 minutes and 80.0 CPU-minutes, on commit a4a51a4 (comments
 and documents only) in 13.4 minutes and 76.6 CPU-minutes, and on commit 44f5cc7 (documents only)
-in 12.8 minutes and 73.5 CPU-minutes.
+in 12.8 minutes and 73.5 CPU-minutes, with bench shares read from its run folders (first to last
+file written in each run, so a little short) of ripple 19.2, THD 11.1, gain 11.1, trim 7.8, offset
+3.9, strongarm 3.5, span 3.1, v2t 2.2, held 2.1, supply_step 2.1 and the rest under 1 each, 69
+minutes of simulation in all.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
