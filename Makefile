@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nastrel.toml
 
-.PHONY: all function test trim mismatch crossings signoff layout pictures clean
+.PHONY: all function test trim trim_seeds mismatch crossings signoff layout pictures clean
 all: cosim function
 
 include rtl/build.mk
@@ -16,6 +16,14 @@ test: cosim
 # production trim at typical
 trim: cosim
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+# production trim at typical on twelve mismatch seeds, with the gain one code either side of
+# the stored one; a seed outside the trim_gain band ends the target with an error
+TRIM_SEEDS ?= 12
+trim_seeds: cosim
+	rm -rf build/signoff/nastrel.sim.trim
+	-TRIM_NEIGHBOURS=1 $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SEEDS) -j 4
+	tclsh bench/trim_seeds.tcl build/signoff/nastrel.sim.trim/spec/trim $(TRIM_SEEDS)
 
 # trimmed gain at -20, 25 and 85 C on 20 mismatch seeds at typical, one production trim a seed
 mismatch:

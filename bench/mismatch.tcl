@@ -51,18 +51,7 @@ proc mismatch::report {folder samples} {
     set lines {}
     set outside 0
     set widest 0.0
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        set matches [glob -nocomplain -directory $folder *_sample_$seed]
-        if {[llength $matches] != 1} {
-            error "expected one folder for sample $seed in $folder, found [llength $matches]"
-        }
-        set log [file join [lindex $matches 0] command.log]
-        if {![file exists $log]} {
-            error "sample $seed has no command.log"
-        }
-        set file [open $log]
-        set text [read $file]
-        close $file
+    dict for {seed text} [measure::sample_logs $folder $samples] {
         if {[catch {run_gains $text} run]} {
             error "sample $seed: $run"
         }

@@ -17,3 +17,17 @@ if {[catch {
 puts "clocks = $clocks"
 puts "code = $code"
 puts "gain = [format %.5f $gain]"
+
+# make trim_seeds also asks for the codes either side of the stored one
+if {[info exists env(TRIM_NEIGHBOURS)] && $env(TRIM_NEIGHBOURS)} {
+    foreach {name neighbour} [list below [expr {$code - 1}] above [expr {$code + 1}]] {
+        if {$neighbour < 0 || $neighbour > 31} {
+            continue
+        }
+        if {[catch {wholecircuit::gain $vdd $temp $neighbour $name} value]} {
+            puts stderr "trim: $value"
+            exit 1
+        }
+        puts "gain_$name = [format %.5f $value]"
+    }
+}

@@ -884,8 +884,8 @@ With both blocks drawn in the whole circuit, as the top netlist instantiates the
 static, each output through the next stage's switch to 200 fF), more than the code-31 stop fails.
 Its code-16 window is longer than the schematic's, so the gain at code 16, held at the clock edge,
 lies above the limits of function_typical and function_corners at tt, slow and fast, and the
-production trim, which looks for 3.0, ends at the bottom codes. In trim mode at code 31 the
-comparator strobes after the rising clock edge. Function, gain_trimmed and the trim fail with it.
+production trim, which looks for 3.0, ends at the bottom codes. Function, gain_trimmed and the trim
+fail with it.
 The window is long and the stop late because the detector, at about 1 uA a branch, cannot carry
 its wiring (the runs with groups of wiring removed above), and its speed already misses the
 v2t_delay row. nastrel.toml therefore keeps the v2t schematic with its estimated wire loads until
@@ -1091,6 +1091,60 @@ and 5 um fixed ramp capacitors put the window at slow at 5.65 ns and gave -0.80%
 None of these reaches the -55 dBc of the row, so the slow THD waits on the next stage's switch at
 the held common mode, which sits above vcm on the drawn core, and on a window that sits nearer the
 core's optimum at the cold corner.
+
+Production trim one code high
+-----------------------------
+
+``make trim_seeds`` runs the production trim at typical on signoff's mismatch samples 1 to 12 and
+reads the gain at the stored code and at one code either side (the ``trim`` bench with
+``TRIM_NEIGHBOURS``, extracted core, 12 runs in about 9 minutes on four cores). With the FSM of
+commit 76fd6d7, which stored the code nearest the mean of its two searches, seed 8 ended at code
+21 with a gain of 3.061 against the 3.045 of trim_gain, nine seeds stored the code above the one
+whose gain lies nearest 3.0, and the trimmed gains averaged 3.027.
+
+Scratch copies of these twelve trims, and of one without mismatch, recorded the held output, the
+code and cmp. With search ends a and b in half codes, the mean of the two crossings is (a + b + 1)/4
+codes, and it lay 0.03 to 1.28 codes (0.46 on average) above the code at which the residue gain
+crosses 3.0. Four errors add up there, all of the same sign:
+
+* The trim reads the gain low. At code 16 without mismatch the held outputs for +60 and -60 mV
+  averaged 179.59 mV in magnitude through the calibration path in trim mode and 179.99 mV through
+  the residue path in normal operation, 0.22% apart, because vcm settled 4 to 8 mV lower in trim
+  mode and the window came 30 ps shorter. With an ideal source in place of vcm for every block
+  the two agreed within 0.04% and the stops within 5 ps, and with one on the comparator's vcm pin
+  alone they still differed by 0.19%. The comparator's plates pull the held outputs' common mode
+  toward the target's, and the output reset then returns a different charge to vcm. Over the 12
+  seeds the mean of the two searches' crossings of 180 mV lay -0.01 to +0.36 code above the
+  residue path's crossing of 3.0.
+* The comparator tripped at held outputs of 179.8 to 180.6 mV in magnitude (the mean over both
+  searches, bracketed by their decisions), 0.3 mV above the target on average, which moves both
+  searches up by about 0.17 code.
+* The gain step shrinks from about 0.042 a code at code 12 to 0.035 at code 21 (the gains one
+  code either side of the 12 stored codes), by about 1/64 of itself a code. Offsets move the two
+  searches D codes apart, up to 20.5 at seed 8, whose comparator tripped 10 mV from the target,
+  and on a gain curve that bends this way their mean lies about D squared over 512 codes above the
+  crossing of 3.0.
+* The FSM rounded a mean that fell halfway between two codes up, 0.125 code on average.
+
+Without mismatch the trim stored code 17 at tt and fast and 16 at slow, while code 16 gives the
+gain nearest 3.0 at all three (2.996, 2.985 and 2.988 at 1.8 V and 25 C against 3.038, 3.029 and
+3.025 at code 17, held runs in scratch copies of the ``gain`` bench).
+
+The FSM now takes the bend term off the mean, (a - b) squared over 2048 codes with a and b in half
+codes, and keeps the code at or below the result rather than the nearest, which takes half a code
+off the 0.3 to 0.5 code that the other three errors add. The 1/64 and the half code come from the
+runs on samples 1 to 12 above. The low reading of the trim stays in the circuit, since it needs the
+held outputs' common mode at vcm or a stiffer vcm.
+
+With this FSM ``make trim_seeds`` ends inside 2.955 to 3.045 on all 12 samples, at 2.977 to 3.002
+with a mean of 2.990, and stores the code nearest 3.0 on 11 of them (sample 10 stores 16, 2.977,
+where 17 gives 3.015). On signoff's second draw of samples (``--seed 2``, samples 20001 to
+20012), which played no part in choosing the 1/64 and the half code, all 12 end inside, at 2.970
+to 3.017 with a mean of 2.995, and nine store the nearest code (two store the code below it and one
+the code above). Without mismatch the trim stores code 16 at tt, slow and fast, and
+gain_trimmed gives 2.944 to 3.047 (tt), 2.913 to 3.055 (slow) and 2.970 to 3.045 (fast) over the
+nine points (``signoff sim`` of the ``gain`` bench, one run a corner, extracted core), against
+2.984 to 3.087, 2.913 to 3.055 and 2.998 to 3.079 with the old FSM.
 
 Crossings of the ranges
 -----------------------

@@ -8,9 +8,10 @@ scratch copies, and its findings are cases 15 to 28. The review of the drawn cor
 cases 29 to 40, which enter this table as their fixes land, case 41 came from the whole-circuit
 gain at the ends of the trim range, case 42 from the documents' account of the drawn v2t, the
 output load and power-down, case 43 from the production trim's code over supply and
-temperature, and case 44 from the documents' account of the drawn v2t with the 6 um fixed ramp
-capacitors. Each row gives the failing case, its severity, the fix taken into the design and the
-test or run that covers it in this project.
+temperature, case 44 from the documents' account of the drawn v2t with the 6 um fixed ramp
+capacitors, and case 45 from the production trim on twelve mismatch seeds. Each row gives the
+failing case, its severity, the fix taken into the design and the test or run that covers it in
+this project.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +235,9 @@ test or run that covers it in this project.
      - low
      - They state the 6 um failures: longer code-16 window, trim at bottom codes.
      - README, signoff/pending
+   * - 45
+     - Trim stored the code above the nearest on 9 of 12 seeds, one at 3.061: gain read 0.4%
+       low, curve bends.
+     - medium
+     - FSM subtracts the bend term, keeps the code below the mean.
+     - make trim_seeds; trim_gain

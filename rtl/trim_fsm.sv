@@ -24,19 +24,28 @@ module trim_fsm (
   logic [1:0] cycle;
   logic       start_seen;
 
-  logic       too_high;
-  logic [5:0] decided;
-  logic [5:0] rounded;
-  logic [4:0] result;
+  logic        too_high;
+  logic [5:0]  decided;
+  logic [6:0]  gap;
+  logic [12:0] bend;
+  logic [16:0] mean_scaled;
+  logic [16:0] corrected;
+  logic [4:0]  result;
 
   // search two crosses input and target, so the sense of cmp is inverted
   assign too_high = cmp ^ cal_neg;
   assign decided = too_high ? (trial & ~trial_bit) : trial;
 
-  // Both searches end on the half code below their crossing, so 3 rather
-  // than 2 is added to round the sum of two half-code results to a code.
-  assign rounded = 6'((8'(first_result) + 8'(decided) + 8'd3) >> 2);
-  assign result = rounded[5] ? 5'd31 : rounded[4:0];
+  // Each search ends on the half code below its crossing, so the crossings'
+  // mean is (sum + 1) / 4 codes. The gain step shrinks by about 1/64 of itself
+  // a code, which lifts that mean by gap^2 / 2048 codes when the searches end
+  // gap half codes apart, so this is taken off. The trim reads the gain about
+  // 0.4% low, so the code at or below the mean is kept, not the nearest.
+  assign gap = first_result > decided ? 7'(first_result - decided) : 7'(decided - first_result);
+  assign bend = (13'(gap) * 13'(gap)) >> 2;
+  assign mean_scaled = (17'(first_result) + 17'(decided) + 17'd1) << 7;
+  assign corrected = mean_scaled > 17'(bend) ? mean_scaled - 17'(bend) : 17'd0;
+  assign result = corrected[16:9] > 8'd31 ? 5'd31 : corrected[13:9];
 
   // trim bank
   assign code = trim_ovr ? trim_in : cal_en ? trial[5:1] : stored;

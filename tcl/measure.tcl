@@ -87,6 +87,30 @@ proc measure::figures {text} {
     return $result
 }
 
+# each sample's command log in a folder of signoff's sample runs, keyed by sample number
+proc measure::sample_logs {folder samples} {
+    set found [dict create]
+    foreach path [glob -nocomplain -directory $folder -type d *_sample_*] {
+        if {[regexp {_sample_(\d+)$} $path -> number]} {
+            dict set found [scan $number %d] $path
+        }
+    }
+    if {[dict size $found] != $samples} {
+        error "expected $samples sample folders in $folder, found [dict size $found]"
+    }
+    set logs [dict create]
+    foreach seed [lsort -integer [dict keys $found]] {
+        set log [file join [dict get $found $seed] command.log]
+        if {![file exists $log]} {
+            error "sample $seed has no command.log"
+        }
+        set file [open $log]
+        dict set logs $seed [read $file]
+        close $file
+    }
+    return $logs
+}
+
 proc measure::figure {figures name} {
     set key [string tolower $name]
     if {![dict exists $figures $key]} {

@@ -51,19 +51,40 @@ module trim_fsm_tb;
     end
   endtask
 
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // behavioural amplifier and comparator
-  real g0 = 2.52;
+  // The gain step shrinks by 1/64 of itself a code, and the trim reads the
+  // gain 0.4% low, as in the whole circuit at typical.
+  localparam real bend = 1.0 / 64.0;
+  localparam real calibration_low = 0.004;
+  real g16 = 3.0;
   real offset_out = 0.0;
   real offset_cmp = 0.0;
   int seed = 12345;
   logic [6:0] applied [3];
 
+  function automatic real gain_at(real trial);
+    real away = trial - 16.0;
+    return g16 + gain_step * (away - 0.5 * bend * away * away);
+  endfunction
+
   function automatic bit comparator(logic [4:0] trial_code, logic trial_half, logic negative);
     real gain, input_step, output_level;
-    gain = g0 + gain_step * (real'(trial_code) + 0.5 * real'(trial_half));
+    gain = (1.0 - calibration_low) * gain_at(real'(trial_code) + 0.5 * real'(trial_half));
     input_step = negative ? -vcal : vcal;
     output_level = gain * input_step + offset_out;
     return output_level - 3.0 * input_step + offset_cmp > 0.0;
+  endfunction
+
+  // code whose gain is nearest 3.0
+  function automatic int nearest_code();
+    int best = 0;
+    for (int c = 1; c < 32; c++)
+      if (magnitude(gain_at(real'(c)) - 3.0) < magnitude(gain_at(real'(best)) - 3.0)) best = c;
+    return best;
   endfunction
 
   // A cycle's answer is valid only when code, half and cal_neg have not
@@ -94,8 +115,11 @@ module trim_fsm_tb;
     return result;
   endfunction
 
+  // mean of the two crossings less the curvature term, in 1/512 code
   function automatic int combined_code(int first, int second);
-    int value = (first + second + 3) >> 2;
+    int gap = first > second ? first - second : second - first;
+    int scaled = (first + second + 1) * 128 - (gap * gap) / 4;
+    int value = scaled < 0 ? 0 : scaled / 512;
     return value > 31 ? 31 : value;
   endfunction
 
@@ -137,12 +161,9 @@ module trim_fsm_tb;
   endtask
 
   task automatic set_crossing(input real crossing);
-    g0 = 3.0 - gain_step * crossing;
+    g16 = 3.0;
+    g16 = 6.0 - gain_at(crossing);
   endtask
-
-  function automatic real magnitude(real value);
-    return value < 0.0 ? -value : value;
-  endfunction
 
   // $isunknown of a concatenation misreports in Icarus 13, so a reduction xor is used
   function automatic bit outputs_known();
@@ -175,7 +196,7 @@ module trim_fsm_tb;
         second = search_result(1'b1);
         trim_and_check($sformatf("crossing %.3f, offsets %.3f %.3f", crossing, offset_out, offset_cmp),
                        result);
-        ideal = $rtoi(crossing + 0.5);
+        ideal = nearest_code();
         if (result - ideal > worst) worst = result - ideal;
         if (ideal - result > worst) worst = ideal - result;
         check(result - ideal <= 1 && ideal - result <= 1,

@@ -45,10 +45,13 @@ is synthesised logic beside it and drives the code and calibration pins.
 | pd | in | power-down, holds the reset state with the bias off; after pd falls the held output is not valid for many clock cycles, while vbn recharges from iref and then vbp comes down |
 | c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical, `span` and `gain` benches in the CI run below, extracted core) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
-| cmp | out | comparator decision in the trim, strobed at each rising clock edge on the output held up to that edge and valid from about 1 ns after it until the next one; the FSM reads it at the following rising edge, so a trial of three cycles is judged on its second (v2t schematic) |
+| cmp | out | comparator decision in the trim, strobed at each rising clock edge on the output held up to that edge; it crossed half the supply 1.4 to 2.2 ns after the edge in the production trims at typical, 1.8 V and 25 C (scratch copies of the `trim` bench's runs with cmp recorded, samples 1 to 12 and no mismatch), settles within 3.6 ns at every corner (strongarm_resolve, comparator bench), and holds until the next edge; the FSM reads it at the following rising edge, so a trial of three cycles is judged on its second (v2t schematic) |
 
 The FSM's own pins are clk, rst_n, pd, trim_start, trim_ovr, trim_in[4:0], cmp, trim_code[4:0] and
-trim_done. `make trim` runs the production trim, which takes 37 clocks.
+trim_done. `make trim` runs the production trim, which takes 37 clocks. Each search ends on the half
+code below its crossing, and the FSM stores the code at or below the mean of the two crossings,
+less a term for the bend of the gain over the codes, because the trim reads the gain about 0.4%
+low (doc/design_notes.rst, production trim one code high).
 
 ## Contents
 
@@ -72,6 +75,7 @@ trim_done. `make trim` runs the production trim, which takes 37 clocks.
 | `make trim` | runs the production trim at typical and prints the code and the clocks it took |
 | `make layout` | draws the layouts into build/layout and writes the core's simulated netlist |
 | `make pictures` | writes doc/CELL.png of each drawn block (needs `$PYTHON_EXE` with the klayout module) |
+| `make trim_seeds` | runs the production trim at typical on 12 fixed mismatch seeds and prints each seed's gain at the stored code and one code either side; a gain outside trim_gain's 2.955 to 3.045 ends it with an error |
 | `make mismatch` | trims on 20 fixed mismatch seeds at typical and prints each seed's gain at -20 C, 25 C and 85 C |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (bench/crossings.toml) |
 | `make signoff` | runs `signoff run signoff/nastrel.toml` |
@@ -95,12 +99,12 @@ signoff/nastrel.limits.toml.
 |---|---|---|---|---|
 | function_typical | 2.76 to 3.24 | 2.997 at code 16 | tt | extracted core, `function` |
 | function_corners | 2.52 to 3.48 | 2.913 to 2.997 at code 16 | tt, slow, fast | extracted core, `function` |
-| gain_trimmed | 2.88 to 3.12 | 2.913 to 3.087, with the code that the production trim stores: 17 (tt), 16 (slow), 17 (fast) | one production trim a corner at 1.8 V and 25 C, 9 supply and temperature points | extracted core with the FSM cosimulated, `gain` |
+| gain_trimmed | 2.88 to 3.12 | 2.913 to 3.055, with the code that the production trim stores: 16 (tt, slow and fast) | one production trim a corner at 1.8 V and 25 C, 9 supply and temperature points | extracted core with the FSM cosimulated, `gain` |
 | thd | at most -55 dBc | -69.1 dBc at tt, -74.9 dBc at fast, -49.9 dBc at slow (missed) | tt, slow, fast | extracted core, `thd` |
 | ripple_error | at most 1 mV | 1.87 to 3.15 mV (missed) | slow, fast, 2 seeds | extracted core, `ripple` |
 | offset_sigma | at most 6 mV | 1.63 mV | tt, 20 seeds | extracted core, `offset` |
 | trim_clocks | at most 48 | 37 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
-| trim_gain | 2.955 to 3.045 | 3.001 to 3.036 (codes 13, 16 and 16) | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
+| trim_gain | 2.955 to 3.045 | 2.983 to 3.001 (codes 12, 16 and 15); `make trim_seeds` 2.977 to 3.002 on seeds 1 to 12 | tt, 3 seeds | extracted core with the FSM cosimulated, `trim` |
 | supply_current | at most 120 uA | 102.8 uA | tt | extracted core, `power` |
 | trim_span_down | at most -16% | -22.9% to -30.5% (code 0 against code 16) | tt, slow, fast | extracted core, `span` |
 | trim_span_up | at least 15% | +16.3% to +21.5% (code 31 against code 16) | tt, slow, fast | extracted core, `span` |
@@ -119,7 +123,7 @@ against 12), and the comparator's decisions with real drivers (0 to 2 wrong of 1
 | drawn block | area | DRC | LVS | block row (extracted) | configuration |
 |---|---|---|---|---|---|
 | cdl_core | 198.4 um by 77.4 um | no errors | refused by signoff's match for the schematic's kit junction models (listed as a tool row); matched without them by layout/extract.tcl | cdl_core_gain 3.31 to 3.35 (limit 2.52 to 3.48) | signoff/cdl_core.toml, SIGNOFF OPEN |
-| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window is longer than the schematic's, so the gain at code 16 lies above the function rows' limits, the production trim ends at the bottom codes, and at code 31 the comparator strobes after the clock edge, so function, gain_trimmed and the trim fail with it | signoff/v2t.toml, SIGNOFF PASS |
+| v2t | 160.8 um by 80.7 um | no errors | match | v2t_carry_step 1.05 to 1.30 (limit 0.5 to 1.5), with the code-31 stop 47.7 to 48.8 ns into its cycle; in the whole circuit its code-16 window is longer than the schematic's, so the gain at code 16 lies above the function rows' limits and the production trim ends at the bottom codes, so function, gain_trimmed and the trim fail with it | signoff/v2t.toml, SIGNOFF PASS |
 
 Rows not met and parts not built are listed with their reasons in signoff/pending, and
 doc/design_notes.rst records the design failures met so far, the attempts on each missed row,
