@@ -495,8 +495,8 @@ code 16 with 60 mV (normal operation, scratch) fell from 183.60 to 183.13 mV.
 
 With these phases the comparator bench decides 2 (typical), 2 (slow) and 0 (fast) of its 12
 periods wrongly, against 2, 6 and 1 before, and resolves in 1.99, 3.61 and 1.43 ns (``strongarm``
-bench, one run a corner, schematic). The production trim stores code 17 at typical and fast and
-16 at slow, and gain_trimmed gives 2.984 to 3.087 (tt), 2.913 to 3.055 (slow) and 2.998 to 3.079
+bench, one run a corner, schematic). The production trim stored code 17 at typical and fast and
+16 at slow, and gain_trimmed gave 2.984 to 3.087 (tt), 2.913 to 3.055 (slow) and 2.998 to 3.079
 (fast) over the nine points (``gain`` bench, one run a corner, extracted core). At typical the
 straight search crossed 180 mV at code 14.97 and the crossed search at 17.6, a mean of 16.3; the
 straight search's trial at code 15 read 180.07 mV just below the comparator's trip of 180.19 mV
@@ -506,12 +506,12 @@ clean clone of commit f21c5b1 gave the same codes and gains: gain_trimmed 2.913 
 27 points, function 2.913 to 2.997 at code 16, trim_gain 3.001 to 3.036, and the comparator rows
 as above, with resolution met at every corner.
 
-The production trim on mismatch seeds 1 to 3 now ends at codes 13, 16 and 16 with gains of
-3.023, 3.001 and 3.036 (``trim`` bench, typical, 37 clocks each, extracted core), where it ended
-at 20, 16 and 18 before. The seeds are not the same samples as before: the kit draws each
-device's mismatch in netlist order, and the phase generator, which comes first in the top
-netlist, gained devices. In a two-transistor deck with mismatch on, one more device ahead of a
-transistor moved that transistor's drain current from 0.83 uA to 0.25 uA on the same seed.
+With this comparator the production trim on mismatch seeds 1 to 3 ended at codes 13, 16 and 16 with
+gains of 3.023, 3.001 and 3.036 (``trim`` bench, typical, 37 clocks each, extracted core), where it
+ended at 20, 16 and 18 before. The seeds are not the same samples as before: the kit draws each
+device's mismatch in netlist order, and the phase generator, which comes first in the top netlist,
+gained devices. In a two-transistor deck with mismatch on, one more device ahead of a transistor
+moved that transistor's drain current from 0.83 uA to 0.25 uA on the same seed.
 
 Supply memory in the bias levels
 --------------------------------
@@ -731,6 +731,13 @@ in 12.8 minutes and 73.5 CPU-minutes, with bench shares read from its run folder
 file written in each run, so a little short) of ripple 19.2, THD 11.1, gain 11.1, trim 7.8, offset
 3.9, strongarm 3.5, span 3.1, v2t 2.2, held 2.1, supply_step 2.1 and the rest under 1 each, 69
 minutes of simulation in all.
+
+``.ci/run`` on a clean clone of commit 0f1f95f, with the FSM that keeps the code at or below its
+corrected mean, took 12.8 minutes and 73.0 CPU-minutes on the same machine, ended SIGNOFF OPEN for
+nastrel and cdl_core and SIGNOFF PASS for v2t, and passed 160 tests with none failed. Its ripple
+runs took 4.6 to 5.2 minutes and the benches 69 minutes of simulation: ripple 19.1, THD 11.6, gain
+11.1, trim 6.9, offset 4.3, strongarm 3.4, span 3.3, v2t 2.2, supply_step 2.0, held 1.9 and the
+rest under 1 each.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
@@ -1098,8 +1105,8 @@ Production trim one code high
 ``make trim_seeds`` runs the production trim at typical on signoff's mismatch samples 1 to 12 and
 reads the gain at the stored code and at one code either side (the ``trim`` bench with
 ``TRIM_NEIGHBOURS``, extracted core, 12 runs in about 9 minutes on four cores). With the FSM of
-commit 76fd6d7, which stored the code nearest the mean of its two searches, seed 8 ended at code
-21 with a gain of 3.061 against the 3.045 of trim_gain, nine seeds stored the code above the one
+commit 76fd6d7, which stored the code nearest the mean of its two searches, sample 8 ended at code
+21 with a gain of 3.061 against the 3.045 of trim_gain, nine samples stored the code above the one
 whose gain lies nearest 3.0, and the trimmed gains averaged 3.027.
 
 Scratch copies of these twelve trims, and of one without mismatch, recorded the held output, the
@@ -1109,20 +1116,22 @@ crosses 3.0. Four errors add up there, all of the same sign:
 
 * The trim reads the gain low. At code 16 without mismatch the held outputs for +60 and -60 mV
   averaged 179.59 mV in magnitude through the calibration path in trim mode and 179.99 mV through
-  the residue path in normal operation, 0.22% apart, because vcm settled 4 to 8 mV lower in trim
-  mode and the window came 30 ps shorter. With an ideal source in place of vcm for every block
-  the two agreed within 0.04% and the stops within 5 ps, and with one on the comparator's vcm pin
-  alone they still differed by 0.19%. The comparator's plates pull the held outputs' common mode
-  toward the target's, and the output reset then returns a different charge to vcm. Over the 12
-  seeds the mean of the two searches' crossings of 180 mV lay -0.01 to +0.36 code above the
-  residue path's crossing of 3.0.
+  the residue path in normal operation, 0.22% apart, because vcm sat 4 to 8 mV lower in trim mode
+  for most of the cycle before the window and the window came 30 ps shorter. With an ideal source
+  in place of vcm for every block the two agreed within 0.05% and the stops within 5 ps, and with
+  one on the comparator's vcm pin alone they still differed by 0.19%. The comparator's plates also
+  pull the held outputs' common mode toward the target's before the output reset returns it to
+  vcm, which is the likely path of the rest, though it was not isolated. Over the 12 samples the
+  mean of the two searches' crossings of 180 mV lay -0.01 to +0.36 code above the residue path's
+  crossing of 3.0.
 * The comparator tripped at held outputs of 179.8 to 180.6 mV in magnitude (the mean over both
   searches, bracketed by their decisions), 0.3 mV above the target on average, which moves both
   searches up by about 0.17 code.
 * The gain step shrinks from about 0.042 a code at code 12 to 0.035 at code 21 (the gains one
-  code either side of the 12 stored codes), by about 1/64 of itself a code. Offsets move the two
-  searches D codes apart, up to 20.5 at seed 8, whose comparator tripped 10 mV from the target,
-  and on a gain curve that bends this way their mean lies about D squared over 512 codes above the
+  code either side of the 12 stored codes), by 1/50 of itself a code, and the held outputs in
+  the searches shrink by about 1/75 a code. Offsets move the two searches D codes apart, up to
+  20.5 at sample 8, whose comparator tripped 10 mV from the target, and on a gain curve whose
+  step shrinks by k of itself a code their mean lies about k D squared over 8 codes above the
   crossing of 3.0.
 * The FSM rounded a mean that fell halfway between two codes up, 0.125 code on average.
 
@@ -1130,21 +1139,23 @@ Without mismatch the trim stored code 17 at tt and fast and 16 at slow, while co
 gain nearest 3.0 at all three (2.996, 2.985 and 2.988 at 1.8 V and 25 C against 3.038, 3.029 and
 3.025 at code 17, held runs in scratch copies of the ``gain`` bench).
 
-The FSM now takes the bend term off the mean, (a - b) squared over 2048 codes with a and b in half
-codes, and keeps the code at or below the result rather than the nearest, which takes half a code
-off the 0.3 to 0.5 code that the other three errors add. The 1/64 and the half code come from the
-runs on samples 1 to 12 above. The low reading of the trim stays in the circuit, since it needs the
-held outputs' common mode at vcm or a stiffer vcm.
+The FSM now takes the bend term off the mean with k = 1/64, which is (a - b) squared over 2048
+codes with a and b in half codes, and keeps the code at or below the result rather than the
+nearest, which takes half a code off the 0.3 to 0.5 code that the other three errors add. The 1/64
+and the half code come from the runs on samples 1 to 12 above. The low reading of the trim stays in
+the circuit, since it needs the held outputs' common mode at vcm or a stiffer vcm.
 
 With this FSM ``make trim_seeds`` ends inside 2.955 to 3.045 on all 12 samples, at 2.977 to 3.002
 with a mean of 2.990, and stores the code nearest 3.0 on 11 of them (sample 10 stores 16, 2.977,
 where 17 gives 3.015). On signoff's second draw of samples (``--seed 2``, samples 20001 to
 20012), which played no part in choosing the 1/64 and the half code, all 12 end inside, at 2.970
-to 3.017 with a mean of 2.995, and nine store the nearest code (two store the code below it and one
-the code above). Without mismatch the trim stores code 16 at tt, slow and fast, and
+to 3.017 with a mean of 2.995, and nine store the nearest code (two store the code below it and
+one the code above). Without mismatch the trim stores code 16 at tt, slow and fast, and
 gain_trimmed gives 2.944 to 3.047 (tt), 2.913 to 3.055 (slow) and 2.970 to 3.045 (fast) over the
 nine points (``signoff sim`` of the ``gain`` bench, one run a corner, extracted core), against
-2.984 to 3.087, 2.913 to 3.055 and 2.998 to 3.079 with the old FSM.
+2.984 to 3.087, 2.913 to 3.055 and 2.998 to 3.079 with the old FSM. ``.ci/run`` on a clean clone
+of commit 0f1f95f gave the same gain_trimmed figures, and trim_gain 2.983, 3.001 and 2.996 at codes
+12, 16 and 15 on samples 1 to 3.
 
 Crossings of the ranges
 -----------------------

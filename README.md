@@ -87,8 +87,8 @@ everything that failed is listed in signoff/pending.
 
 ## Results
 
-Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit f21c5b1
-on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in 13.1
+Figures from `signoff run signoff/nastrel.toml` in `.ci/run` on a clean clone of commit 0f1f95f
+on 8 cores, which ended SIGNOFF OPEN for nastrel and cdl_core and SIGNOFF PASS for v2t in 12.8
 minutes. cdl_core is simulated from its drawn layout (Magic's extraction with the kit's junction
 models put back, layout/extract.tcl), every other block from its schematic. The drawn v2t passes
 DRC and LVS and its block row but is judged on its own in signoff/v2t.toml, because its
