@@ -737,7 +737,8 @@ corrected mean, took 12.8 minutes and 73.0 CPU-minutes on the same machine, ende
 nastrel and cdl_core and SIGNOFF PASS for v2t, and passed 160 tests with none failed. Its ripple
 runs took 4.6 to 5.2 minutes and the benches 69 minutes of simulation: ripple 19.1, THD 11.6, gain
 11.1, trim 6.9, offset 4.3, strongarm 3.4, span 3.3, v2t 2.2, supply_step 2.0, held 1.9 and the
-rest under 1 each.
+rest under 1 each. On commit 0e34905, documents only, ``.ci/run`` gave the same figures in every
+row in 11.9 minutes and 67.6 CPU-minutes.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
@@ -1110,7 +1111,7 @@ commit 76fd6d7, which stored the code nearest the mean of its two searches, samp
 whose gain lies nearest 3.0, and the trimmed gains averaged 3.027.
 
 Scratch copies of these twelve trims, and of one without mismatch, recorded the held output, the
-code and cmp. With search ends a and b in half codes, the mean of the two crossings is (a + b + 1)/4
+code and cmp (extracted core, as every run of this note). With search ends a and b in half codes, the mean of the two crossings is (a + b + 1)/4
 codes, and it lay 0.03 to 1.28 codes (0.46 on average) above the code at which the residue gain
 crosses 3.0. Four errors add up there, all of the same sign:
 

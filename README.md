@@ -45,7 +45,7 @@ is synthesised logic beside it and drives the code and calibration pins.
 | pd | in | power-down, holds the reset state with the bias off; after pd falls the held output is not valid for many clock cycles, while vbn recharges from iref and then vbp comes down |
 | c0 to c4, ch | in | trim code (code 16 nominal, about 1.4% of gain a code around it; codes 0 and 31 give -25% and +18% of the code-16 gain at typical, `span` and `gain` benches in the CI run below, extracted core) and the half-code capacitor used by the searches |
 | cal_en, cal_neg | in | trim mode, and the crossed second search |
-| cmp | out | comparator decision in the trim, strobed at each rising clock edge on the output held up to that edge; it crossed half the supply 1.4 to 2.2 ns after the edge in the production trims at typical, 1.8 V and 25 C (scratch copies of the `trim` bench's runs with cmp recorded, samples 1 to 12 and no mismatch), settles within 3.6 ns at every corner (strongarm_resolve, comparator bench), and holds until the next edge; the FSM reads it at the following rising edge, so a trial of three cycles is judged on its second (v2t schematic) |
+| cmp | out | comparator decision in the trim, strobed at each rising clock edge on the output held up to that edge; it crossed half the supply 1.4 to 2.2 ns after the edge in the production trims at typical, 1.8 V and 25 C (scratch copies of the `trim` bench's runs with cmp recorded, extracted core, samples 1 to 12 and no mismatch), settles within 3.6 ns at every corner (strongarm_resolve, comparator bench, schematic), and holds until the next edge; the FSM reads it at the following rising edge, so a trial of three cycles is judged on its second (v2t schematic) |
 
 The FSM's own pins are clk, rst_n, pd, trim_start, trim_ovr, trim_in[4:0], cmp, trim_code[4:0] and
 trim_done. `make trim` runs the production trim, which takes 37 clocks. Each search ends on the half
