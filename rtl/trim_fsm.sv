@@ -45,7 +45,8 @@ module trim_fsm (
   assign bend = (13'(gap) * 13'(gap)) >> 2;
   assign mean_scaled = (17'(first_result) + 17'(decided) + 17'd1) << 7;
   assign corrected = mean_scaled > 17'(bend) ? mean_scaled - 17'(bend) : 17'd0;
-  assign result = corrected[16:9] > 8'd31 ? 5'd31 : corrected[13:9];
+  // at most 31.75 codes, with both searches at the top
+  assign result = corrected[13:9];
 
   // trim bank
   assign code = trim_ovr ? trim_in : cal_en ? trial[5:1] : stored;
