@@ -738,7 +738,11 @@ nastrel and cdl_core and SIGNOFF PASS for v2t, and passed 160 tests with none fa
 runs took 4.6 to 5.2 minutes and the benches 69 minutes of simulation: ripple 19.1, THD 11.6, gain
 11.1, trim 6.9, offset 4.3, strongarm 3.4, span 3.3, v2t 2.2, supply_step 2.0, held 1.9 and the
 rest under 1 each. On commit 0e34905, documents only, ``.ci/run`` gave the same figures in every
-row in 11.9 minutes and 67.6 CPU-minutes.
+row in 11.9 minutes and 67.6 CPU-minutes. On commit 2a0225e, which drops the FSM's clamp on the
+stored code (the corrected mean never exceeds 31.75 codes), it gave the same figures again in 13.1
+minutes and 71.3 CPU-minutes, with bench shares of ripple 18.3, THD 11.3, gain 11.0, trim 6.4,
+offset 4.6, strongarm 3.3, span 2.8, v2t 2.2, held 1.9, supply_step 1.9 and the rest under 1
+each, 66 minutes of simulation in all.
 
 Wiring capacitance of the first core layout
 -------------------------------------------
